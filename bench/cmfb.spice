@@ -1,0 +1,149 @@
+* Gm cell common-mode loop gain in each switch state
+.include $ROOT/circuit/gm_cell.spice
+.include $ROOT/circuit/cap_pair.spice
+.include $ROOT/circuit/sf_buffer.spice
+.include $ROOT/circuit/bias.spice
+
+* SWITCH STATE
+* on_a: pair A integrating (window switch on, hold switch off)
+* on_d: dump pair connected
+* on_eq: equalizer on
+.param on_a=0 on_d=1 on_eq=0
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 20u
+Xbias ibias vbn vtn vbp vcp vcn vr vcmo vdd 0 bias
+
+* SQUARER OUTPUT AT ZERO SIGNAL
+Rsp vr inp 400
+Rsn vr inn 400
+Csp inp 0 300f
+Csn inn 0 300f
+
+* GM CELL, LOOP BROKEN AT THE SENSE GATES AND AT THE REFERENCE GATE
+* The inductors close both paths at DC. The same test voltage goes into both sense gates, so only
+* the common-mode loop is excited. The reference gate is held at AC ground because the dump pair
+* also feeds the output common mode back into VCMO, and that path subtracts from the loop gain.
+Xgm inp inn gp gn vcmo_gm vr vbn vdd 0 vtn vbp vcp vcn cmp cmn gm_cell
+Lbp gp cmp 1G
+Lbn gn cmn 1G
+Cbp cmp inj 1G
+Cbn cmn inj 1G
+Vinj inj 0 dc 0 ac 1
+Lbr vcmo vcmo_gm 1G
+Cbr vcmo_gm 0 1G
+
+* CAPACITOR PAIRS
+* Pair B and the dump pair stay in reset, and pair A is in reset when its window is shut, so that
+* every top plate has a DC path.
+XA gp gn hap han vcmo wa wab ha hab ra rab vdd 0 cap_pair
+XB gp gn hbp hbn vcmo 0 vdd vdd 0 vdd 0 vdd 0 cap_pair
+XD gp gn hdp hdn vcmo wd wdb 0 vdd vdd 0 vdd 0 cap_pair
+Vwa wa 0 {on_a*vdd}
+Vwab wab 0 {(1-on_a)*vdd}
+Vha ha 0 {(1-on_a)*vdd}
+Vhab hab 0 {on_a*vdd}
+Vra ra 0 {(1-on_a)*vdd}
+Vrab rab 0 {on_a*vdd}
+Vwd wd 0 {on_d*vdd}
+Vwdb wdb 0 {(1-on_d)*vdd}
+
+* EQUALIZER ACROSS THE GM OUTPUTS
+XEQN gp eq gn 0 sg13_lv_nmos w=24u l=0.3u ng=4 as=5.22p ad=3.48p ps=37.74u pd=25.16u
+XEQP gp eqb gn vdd sg13_lv_pmos w=48u l=0.3u ng=8 as=8.7p ad=6.96p ps=58.9u pd=47.12u
+Veq eq 0 {on_eq*vdd}
+Veqb eqb 0 {(1-on_eq)*vdd}
+
+* BUFFERS AND ADC LOAD
+Xbufa hap han oap oan 0 vbn vdd 0 sf_buffer
+Xbufb hbp hbn obp obn 0 vbn vdd 0 sf_buffer
+Coap oap 0 1p
+Coan oan 0 1p
+Cobp obp 0 1p
+Cobn obn 0 1p
+
+* The operating point starts from VCMO, and a shunt of 1 Tohm keeps the Newton iteration from
+* failing at ss when the Gm outputs have no DC path.
+.nodeset v(gp)=0.7 v(gn)=0.7
+.options noopiter rshunt=1e12
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* HEADROOM AT ZERO INPUT
+op
+let in1 = (@n.xgm.xm1a.nsg13_lv_nmos[vds] - @n.xgm.xm1a.nsg13_lv_nmos[vdss])*1000
+let in2 = (@n.xgm.xm2a.nsg13_lv_nmos[vds] - @n.xgm.xm2a.nsg13_lv_nmos[vdss])*1000
+let nc1 = (@n.xgm.xm6.nsg13_lv_nmos[vds] - @n.xgm.xm6.nsg13_lv_nmos[vdss])*1000
+let nc2 = (@n.xgm.xm7.nsg13_lv_nmos[vds] - @n.xgm.xm7.nsg13_lv_nmos[vdss])*1000
+let pc1 = (abs(@n.xgm.xm8.nsg13_lv_pmos[vds]) - @n.xgm.xm8.nsg13_lv_pmos[vdss])*1000
+let pc2 = (abs(@n.xgm.xm9.nsg13_lv_pmos[vds]) - @n.xgm.xm9.nsg13_lv_pmos[vdss])*1000
+let ld1 = (abs(@n.xgm.xm10.nsg13_lv_pmos[vds]) - @n.xgm.xm10.nsg13_lv_pmos[vdss])*1000
+let ld2 = (abs(@n.xgm.xm11.nsg13_lv_pmos[vds]) - @n.xgm.xm11.nsg13_lv_pmos[vdss])*1000
+let sk1 = (@n.xbufa.xm3.nsg13_lv_nmos[vds] - @n.xbufa.xm3.nsg13_lv_nmos[vdss])*1000
+let sk2 = (@n.xbufa.xm4.nsg13_lv_nmos[vds] - @n.xbufa.xm4.nsg13_lv_nmos[vdss])*1000
+let sk3 = (@n.xbufb.xm3.nsg13_lv_nmos[vds] - @n.xbufb.xm3.nsg13_lv_nmos[vdss])*1000
+let sk4 = (@n.xbufb.xm4.nsg13_lv_nmos[vds] - @n.xbufb.xm4.nsg13_lv_nmos[vdss])*1000
+let input = in1
+if in2 < input
+  let input = in2
+end
+let ncascode = nc1
+if nc2 < ncascode
+  let ncascode = nc2
+end
+let pcascode = pc1
+if pc2 < pcascode
+  let pcascode = pc2
+end
+let load = ld1
+if ld2 < load
+  let load = ld2
+end
+let sink = sk1
+if sk2 < sink
+  let sink = sk2
+end
+if sk3 < sink
+  let sink = sk3
+end
+if sk4 < sink
+  let sink = sk4
+end
+echo "margin_input_mv = $&input"
+echo "margin_ncascode_mv = $&ncascode"
+echo "margin_pcascode_mv = $&pcascode"
+echo "margin_load_mv = $&load"
+echo "margin_sink_mv = $&sink"
+
+* LOOP GAIN, DUMP PAIR
+ac dec 40 10k 10g
+let loop = (2*v(vcmo)-v(gp)-v(gn))/(2*v(inj))
+wrdata cmfb_dump.txt loop
+
+* EQUALIZER ON, AS IN THE GAP BETWEEN BACK-TO-BACK WINDOWS
+alterparam on_eq=1
+reset
+ac dec 40 10k 10g
+let loop = (2*v(vcmo)-v(gp)-v(gn))/(2*v(inj))
+wrdata cmfb_equalizer.txt loop
+
+* PAIR A INTEGRATING
+alterparam on_eq=0
+alterparam on_d=0
+alterparam on_a=1
+reset
+ac dec 40 10k 10g
+let loop = (2*v(vcmo)-v(gp)-v(gn))/(2*v(inj))
+wrdata cmfb_pair_a.txt loop
+
+* PHASE MARGINS
+shell PYTHONPATH=$ROOT python3 -m measure phase-margin cmfb_pair_a.txt --gain loop --name pm_pair_a_deg
+shell PYTHONPATH=$ROOT python3 -m measure phase-margin cmfb_dump.txt --gain loop --name pm_dump_deg
+shell PYTHONPATH=$ROOT python3 -m measure phase-margin cmfb_equalizer.txt --gain loop --name pm_equalizer_deg
+shell PYTHONPATH=$ROOT python3 -m measure phase-margin cmfb_pair_a.txt cmfb_dump.txt cmfb_equalizer.txt --gain loop --name phase_margin_deg
+.endc
+.end

@@ -1,0 +1,116 @@
+Design notes
+============
+
+Each design failure met while the channel was built, with its cause and the fix.
+The runs named here are schematic simulations at tt (1.2 V, 27 C) unless stated.
+
+Wide single-finger devices
+--------------------------
+
+A 40 um PMOS load drawn as one finger carried 9.5 uA where a 20 um one carried
+44 uA at the same bias, and a single 40 um NMOS carried 40 uA/um against 29 uA/um
+in 10 um fingers. The kit's models move strongly with the finger width, and a
+single PMOS finger above about 20 um falls outside their fitted range.
+
+Fix: every device uses fingers of 10 um or less, and every matched or ratioed
+group (triode quad, follower quad, replica branch, load mirror) uses one finger
+width throughout.
+
+Switch-driver decode of the dump and equalising switches
+--------------------------------------------------------
+
+The first driver decoded the dump switch from the loaded window gates. At a
+back-to-back change of window the 200 ps gap was shorter than the decode delay,
+so the dump pair never closed and the equaliser never fired. A later version
+decoded it from the window-request signals through a minimum inverter, whose
+300 ps edge again swallowed the gap.
+
+Fix: the window-on signals are buffered by a four-times inverter before the
+decode, the dump enable is buffered twice, and the equaliser is held on for
+about 300 ps after the dump enable falls. Shorting the opening pair in that time
+is harmless, because it has just been reset.
+
+Equaliser shorting the closing pair
+-----------------------------------
+
+In one version the equaliser fired on the request of the opening window while
+the closing window's switch was still on. That would have shorted the closing
+pair at the end of its window.
+
+Fix: the equaliser is enabled only while the dump pair is selected, which
+happens after both window-on signals have fallen.
+
+Charge carried into the next window
+-----------------------------------
+
+With the equaliser pulse of 130 ps, a zero symbol on A right after a full-scale
+symbol on B read 33 mV, and B read 10% above A at full scale. The equaliser
+pulse was too short to clear the Gm output node (about 100 fF at 0.44 V) before
+the next pair was connected.
+
+Fix: the held equaliser above, with a 16 um transmission gate. The carry
+fell to about 20 mV in the same run, and the rest is traced below.
+
+Benches slower than the CPU budget
+----------------------------------
+
+The first stream run (475 ns) took 10 minutes. Almost all of it was device
+evaluation, at 3.5 ms an iteration for about 330 PSP devices, 220 of them in the
+switch drivers.
+
+Fix: the drivers were cut to about 120 transistors, the relative tolerance was
+set to 1e-3 (the held value moved by 0.3% against 1e-4) and the largest step to
+20 ps during RF bursts (0.2% against 5 ps). A 260 ns stream then took 2 minutes 40 seconds.
+
+Bench timing
+------------
+
+The first benches placed A's first window at 17.5 ns, a clock phase late, so
+every burst started 1.25 ns into its window and ran 1.25 ns into the next one.
+A zero symbol after a full-scale one then read 28 mV.
+
+Fix: the window grid starts at 16.25 ns, the edge at which the sequencer opens
+A's first window after the release of reset at 5 ns.
+
+Carry from the window before
+----------------------------
+
+A zero symbol right after a full-scale window of the other pair still reads more than the
+0.3 mV that the row carry_previous_window allows. The runs at tt gave, in order:
+
+- equaliser pulse of 130 ps overlapping the next window: 33 mV;
+- equaliser held for 300 ps after the dump enable: 20 mV;
+- equaliser pulse of 0.25 ns that ends before the next window switch closes: 7.4 mV;
+- the same with the bench's burst edges moved from 0.55 ns to 0 ns after the clock edge, so
+  that the squarer and Gm delays fall in the dead time between windows: 2.6 mV.
+
+A PMOS cascode of L 0.6 um in place of 0.3 um in the Gm cell left the carry unchanged
+(7.0 mV against 6.9 mV), so the memory is not at that node. The remaining 2.6 mV is not
+traced yet. The NMOS cascode node under the 240 um input pair and the degeneration nodes
+are the next candidates. The row stays on the pending list with its best figure.
+
+Offset
+------
+
+The offset rows read 105 to 108 mV (|mean| plus three sigma, 30 samples at tt) against
+75 mV. Outputs A and B move together in every sample, so the offset is in the squarer or
+the Gm cell. In the sample with the largest reading the squarer's differential output at
+zero input was 13.4 mV, about 40 uA of imbalance in RL, which accounts for nearly all of
+it. The triode devices sit at the edge of saturation (Vds of 0.13 V against an overdrive
+of about 0.15 V at tt), so their current follows their threshold almost as in weak
+inversion, and the kit draws a length mismatch of 2 nm for each of the two instances at
+L 0.13 um. The next step is a deeper triode bias and more instances in the lower quad.
+
+Power bench reading its own log
+-------------------------------
+
+The power bench first found no channel figure although the channel run had printed it.
+ngspice ends its progress line without a newline, so the figure stood at the end of that
+line. The bench now takes the last match anywhere on a line.
+
+test_inl run time
+-----------------
+
+The first test_inl deck held each of 32 points for two frames, 3.9 us in all, and ran for
+more than 16 minutes at tt. Each level is now held for five frames, one to settle and one at
+each window length, which is 2.4 us.

@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan of the channel was reviewed before design work by reviewers who had only the
+requirements and the plan. A second reading of the plan and the specification added three
+cases (R1 to R3). Every case below was worked for a concrete failing example, and the plan
+or the design was changed for each. No requirement or limit was eased.
+
+The figures in the last column come from the schematic runs named in the README's table of
+results, at the corner given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it gave
+   * - DR1
+     - The Gm input common mode followed VDD, so at tt the telescopic floor sat above the
+       falling capacitor node and at ff the input pair was in triode at zero input.
+     - fatal
+     - The squarer's loads carry its DC current and its load resistors return to VR, a
+       replica of the Gm input device plus a margin, driven by a follower. VCMO and the
+       cascode gates come from replicas.
+     - stream and dynamic_range at every corner, and the headroom margins that every
+       channel bench prints (margin_input_mv, margin_ncascode_mv, margin_pcascode_mv,
+       margin_load_mv, margin_sink_mv).
+   * - DR2
+     - The buffer floor and the headroom table did not hold at ss with real device sizes.
+     - serious
+     - Devices sized by inversion coefficient, the hold sharing budgeted at 0.93, a
+       capacitor-node window checked at every corner.
+     - dynamic_range and test_inl at ss, and the printed margins.
+   * - DR3
+     - Offset did not close at the planned squarer area (about 84 mV against 75 mV).
+     - serious
+     - Triode devices of 12 um and followers of 40 um, each as two instances; Gm input
+       pair as 24 instances a side; large PMOS loads and tails.
+     - offset_a and offset_b, 30 samples at tt and ss. Not met yet, see signoff/pending.
+   * - DR4
+     - The power run with the sequencer's cells on transistors and the planted faults'
+       reruns did not fit the CI time.
+     - serious
+     - The power bench runs the channel with the sequencer cosimulated and the mapped
+       gates alone on transistors over one 2S period, and adds the two. Faults rerun
+       short rows.
+     - the power row, and the CI time that .ci/run prints.
+   * - DR5
+     - A_in and H_in act before the squarer, so they enter the held value squared, and
+       the DC test path bypassed both.
+     - serious
+     - The nominal gain is set through the squarer's load resistors; the test path has an
+       rppd divider of 0.9 toward X.
+     - full_scale_typical, test_mode_inl at every corner.
+   * - DR6
+     - Droop from the first and last cycle averages spanned 22.5 ns and was signed.
+     - serious
+     - Droop is the magnitude of the least-squares slope over the hold, times 27.5 ns,
+       taken while the other pair integrates a full-scale burst.
+     - hold_droop, and tests/measure/test_hold.py with ramps of both signs.
+   * - DR7
+     - The buffer's falling output settled too slowly for the droop budget.
+     - minor
+     - Both buffer outputs are pulled down for about 0.4 ns at the start of each hold and
+       of each reset, so they settle upward.
+     - hold_droop, and settle_mv, which droop prints.
+   * - DR8
+     - The Gm output node carried charge from one window into the next at WLEN = S.
+     - serious
+     - The drivers open a gap between any two windows, in which the dump pair takes the
+       Gm current.
+     - carry_previous_window, from the stream bench. Not met yet, see signoff/pending.
+   * - DR9
+     - A pin change cut windows short, merged them or skipped a reset.
+     - serious
+     - The frame counter starts at A's window, pins are taken at the wrap, and a new
+       WSTART or SLEN inserts idle cycles.
+     - sequencer_bench (failures), and the planted fault sequencer_wlen_midframe.
+   * - DR10
+     - The hold switch did not reset the buffer gates, so a zero symbol after a full one
+       read about 21 mV.
+     - serious
+     - The hold switch is open only during the window, so the reset clears the buffer
+       gates with the capacitors.
+     - zero_after_full and memory_same_output, from the stream bench.
+   * - DR11
+     - The tester's fixed common mode moved the squarer's bias in test mode.
+     - serious
+     - The tester reads X at TP with TP and TN open and drives them at X plus and minus
+       half the input; VR is driven by a follower.
+     - test_mode_inl, whose bench follows that procedure (x_read_mv), and vr_shift_mv,
+       which stream prints.
+   * - DR12
+     - The dump pair's own short was too slow to clear the Gm output between back-to-back
+       windows.
+     - serious
+     - An equalising switch across the Gm outputs closes for about 0.25 ns after every
+       window, and the next window switch closes only after it opens again.
+     - carry_previous_window, from the stream bench. Not met yet, see signoff/pending.
+   * - R1
+     - A strong symbol could corrupt the next weak one on the same output through the
+       buffer's gate charge, which an ascending sweep would hide.
+     - serious
+     - Already handled by the pull-down at the start of each reset (DR7). A row now holds
+       it, and the stream bench reads it with a zero window of the other output between.
+     - memory_same_output.
+   * - R2
+     - Square law and droop are required on the extracted core, but a configuration of
+       kind models accepts schematics.
+     - serious
+     - Not built yet: the squarer, the Gm cell and the pairs are not drawn. Once they
+       are, dynamic_range and droop run on their extracted netlists and fail without
+       them.
+     - signoff/pending, under extracted_core.
+   * - R3
+     - Nothing set the pairs' common mode during a long reset, so the first readings
+       after it could be wrong.
+     - serious
+     - Each pair's top plates are tied to VCMO through small switches while the pair is
+       in reset.
+     - first_reading, from the stream bench. A long reset in mid-stream is not run yet.
