@@ -44,6 +44,18 @@ Xd3 d2 d3 vdd vss sd_slow
 Xn a d3 yb vdd vss sd_nand2
 .ends sd_edge
 
+* low for about 1 ns after a rising edge
+.subckt sd_edge_long a yb vdd vss
+Xd1 a d1 vdd vss sd_slow
+Xd2 d1 d2 vdd vss sd_slow
+Xd3 d2 d3 vdd vss sd_slow
+Xd4 d3 d4 vdd vss sd_slow
+Xd5 d4 d5 vdd vss sd_slow
+Xd6 d5 d6 vdd vss sd_slow
+Xd7 d6 d7 vdd vss sd_slow
+Xn a d7 yb vdd vss sd_nand2
+.ends sd_edge_long
+
 * low for about 250 ps after a rising edge
 .subckt sd_pulse a yb vdd vss
 Xd1 a d1 vdd vss sd_slow
@@ -75,9 +87,10 @@ Xbr rstb r vdd vss sd_drv
 Xir2 rst rb vdd vss sd_drv
 
 * PULL-DOWN PULSES
-* at the start of the hold and of the reset, so both buffer outputs settle upward
+* at the start of the hold and of the reset, so both buffer outputs settle upward; the reset pulse
+* is longer, because the reset must also clear the buffer gate through the hold switch at ss
 Xhe hon hpb vdd vss sd_edge
-Xre rst rpb vdd vss sd_edge
+Xre rst rpb vdd vss sd_edge_long
 Xpn hpb rpb pd vdd vss sd_nand2
 .ends sd_pair
 

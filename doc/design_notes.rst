@@ -114,3 +114,14 @@ test_inl run time
 The first test_inl deck held each of 32 points for two frames, 3.9 us in all, and ran for
 more than 16 minutes at tt. Each level is now held for five frames, one to settle and one at
 each window length, which is 2.4 us.
+
+Memory of an output at ss
+-------------------------
+
+At ss a 25 mV reading after a full-scale one on the same output read 1.53 mV low, and a zero
+reading 1.47 mV low, against 0.3 mV. The pull-down pulse at the start of the reset lasted
+about 0.45 ns, too short for the buffer gate to clear through the hold switch at ss. A pulse
+of 0.74 ns at tt brought the two figures to -0.62 and -0.58 mV at ss, with tt and ff
+unchanged within 0.1 mV.
+A pulse of about 1 ns at tt, which still leaves more than a nanosecond for the outputs to
+settle upward before the window opens, gave -0.13 and 0.19 mV at ss.

@@ -35,8 +35,8 @@ results, at the corner given.
      - serious
      - Devices sized by inversion coefficient, the hold sharing budgeted at 0.93, a
        capacitor-node window checked at every corner.
-     - dynamic_range and test_inl at ss, and the printed margins: square_law 8.97% at ss,
-       test_mode_inl 10.4 mV at ss (not met), buffer sink margin -33 mV at ss.
+     - dynamic_range and test_inl at ss, and the printed margins: square_law 8.93% at ss,
+       test_mode_inl 9.58 mV at ss (not met), buffer sink margin -33 mV at ss.
    * - DR3
      - Offset did not close at the planned squarer area (about 84 mV against 75 mV).
      - serious
@@ -58,26 +58,26 @@ results, at the corner given.
      - serious
      - The nominal gain is set through the squarer's load resistors; the test path has an
        rppd divider of 0.9 toward X.
-     - full_scale_typical, 301.8 mV at tt; test_mode_inl at every corner, 6.09 mV at tt
+     - full_scale_typical, 301.9 mV at tt; test_mode_inl at every corner, 6.23 mV at tt
        (not met).
    * - DR6
      - Droop from the first and last cycle averages spanned 22.5 ns and was signed.
      - serious
      - Droop is the magnitude of the least-squares slope over the hold, times 27.5 ns,
        taken while the other pair integrates a full-scale burst.
-     - hold_droop, 0.35 mV at ff, and tests/measure/test_hold.py with ramps of both signs.
+     - hold_droop, 0.25 mV at ff, and tests/measure/test_hold.py with ramps of both signs.
    * - DR7
      - The buffer's falling output settled too slowly for the droop budget.
      - minor
      - Both buffer outputs are pulled down for about 0.4 ns at the start of each hold and
        of each reset, so they settle upward.
-     - hold_droop, and settle_mv, which droop prints: 0.07 mV at ff.
+     - hold_droop, and settle_mv, which droop prints: -0.32 mV at ff.
    * - DR8
      - The Gm output node carried charge from one window into the next at WLEN = S.
      - serious
      - The drivers open a gap between any two windows, in which the dump pair takes the
        Gm current.
-     - carry_previous_window, from the stream bench: 2.6 mV at tt. Not met yet, see
+     - carry_previous_window, from the stream bench: 2.7 mV at tt. Not met yet, see
        signoff/pending.
    * - DR9
      - A pin change cut windows short, merged them or skipped a reset.
@@ -92,31 +92,31 @@ results, at the corner given.
      - serious
      - The hold switch is open only during the window, so the reset clears the buffer
        gates with the capacitors.
-     - zero_after_full and memory_same_output, from the stream bench: 0.07 and -0.05 mV at
-       tt, -1.47 and -1.53 mV at ss (not met at ss).
+     - zero_after_full and memory_same_output, from the stream bench: 0.12 and 0.00 mV at
+       tt, 0.19 and -0.13 mV at ss.
    * - DR11
      - The tester's fixed common mode moved the squarer's bias in test mode.
      - serious
      - The tester reads X at TP with TP and TN open and drives them at X plus and minus
        half the input; VR is driven by a follower.
      - test_mode_inl, whose bench follows that procedure (x_read_mv, 612 mV at tt), and
-       vr_shift_mv, which stream prints: 7.6 mV at tt.
+       vr_shift_mv, which stream prints: 8.6 mV at tt.
    * - DR12
      - The dump pair's own short was too slow to clear the Gm output between back-to-back
        windows.
      - serious
      - An equalising switch across the Gm outputs closes for about 0.25 ns after every
        window, and the next window switch closes only after it opens again.
-     - carry_previous_window, from the stream bench: 2.6 mV at tt, 5.3 mV at ss. Not met
+     - carry_previous_window, from the stream bench: 2.7 mV at tt, 5.4 mV at ss. Not met
        yet, see signoff/pending.
    * - R1
      - A strong symbol could corrupt the next weak one on the same output through the
        buffer's gate charge, which an ascending sweep would hide.
      - serious
-     - The pull-down at the start of each reset (DR7) handles it at tt and ff. A row now
-       holds it, and the stream bench reads it with a zero window of the other output
-       between. At ss the buffer outputs do not settle inside the reset cycle yet.
-     - memory_same_output: -0.05 mV at tt, -1.53 mV at ss (not met at ss).
+     - The pull-down at the start of each reset (DR7), lengthened to about 1 ns, handles
+       it. A row now holds it, and the stream bench reads it with a zero window of the
+       other output between.
+     - memory_same_output: 0.00 mV at tt, -0.13 mV at ss.
    * - R2
      - Square law and droop are required on the extracted core, but a configuration of
        kind models accepts schematics.
@@ -131,5 +131,5 @@ results, at the corner given.
      - serious
      - Each pair's top plates are tied to VCMO through small switches while the pair is
        in reset.
-     - first_reading, from the stream bench: 0.06 mV at tt, 0.23 mV at ss. A long reset in
+     - first_reading, from the stream bench: 0.06 mV at tt, 0.24 mV at ss. A long reset in
        mid-stream is not run yet.

@@ -14,17 +14,17 @@ IBIAS (20 uA) --> bias: mirrors and replicas for VR, VCMO and the cascode gates
 
 ## Results
 
-Every figure below is from the schematics (transistors with estimated wire loads, no layout is drawn yet), from `signoff sim` runs of each bench at tt, ss and ff made on 2026-12-19 from this tree. The CI run, `signoff run signoff/channel.toml`, runs the same benches on the same netlists. No figure comes from the model or from an extracted layout yet. Items that are not met are listed, with their reasons, in signoff/pending.
+Every figure below is from the schematics (transistors with estimated wire loads, no layout is drawn yet), from `signoff sim` runs of each bench at tt, ss and ff made on 2026-12-19. The offset, cmfb, noise and power figures come from runs made just before the last change to the switch drivers, a longer pull-down pulse at the start of each reset. The other figures come from this tree. The CI run, `signoff run signoff/channel.toml`, runs the same benches on the same netlists. No figure comes from the model or from an extracted layout yet. Items that are not met are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| full_scale_typical (mV) | 270 to 330 | 301.8 | | | schematic |
-| full_scale (mV) | 210 to 390 | 301.8 | 327.7 | 282.9 | schematic |
-| square_law (%) | 10 | 6.75 | 8.97 | 7.37 | schematic |
-| square_law_12mv, stretch (%) | 10 | 7.32 | 9.68 | 8.06 | schematic |
+| full_scale_typical (mV) | 270 to 330 | 301.9 | | | schematic |
+| full_scale (mV) | 210 to 390 | 301.9 | 327.6 | 283.0 | schematic |
+| square_law (%) | 10 | 6.75 | 8.93 | 7.37 | schematic |
+| square_law_12mv, stretch (%) | 10 | 7.31 | 9.63 | 8.04 | schematic |
 | band_flatness (dB) | 2 | 1.23 | 1.33 | 1.16 | schematic |
-| hold_droop (mV) | 3 | | | 0.35 | schematic |
-| test_mode_inl (mV) | 6 | 6.09, not met | 10.4, not met | 4.57 | schematic |
+| hold_droop (mV) | 3 | | | 0.25 | schematic |
+| test_mode_inl (mV) | 6 | 6.23, not met | 9.58, not met | 4.53 | schematic |
 | offset_a, offset_b (mV, 3 sigma) | 75 | 108, 106, not met | not run | | schematic, 30 samples |
 | cmfb_phase_margin (deg) | 55 | 74.6 | 87.2 | 62.7 | schematic |
 | power (mW) | 9 | 2.80 | | | schematic, sequencer gates on transistors |
@@ -32,7 +32,7 @@ Every figure below is from the schematics (transistors with estimated wire loads
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | | RTL in Icarus |
 | model_agreement, flow rows | | not built | | | |
 
-The project also holds four rows of its own on the stream bench, each at 0.3 mV, a tenth of a 25 mV reading: the memory of an output (memory_same_output, zero_after_full), the carry from the window before (carry_previous_window) and the first reading after power-up (first_reading). At tt they read -0.05, 0.07, 2.6 and 0.06 mV.
+The project also holds four rows of its own on the stream bench, each at 0.3 mV, a tenth of a 25 mV reading: the memory of an output (memory_same_output, zero_after_full), the carry from the window before (carry_previous_window) and the first reading after power-up (first_reading). At tt they read 0.00, 0.12, 2.7 and 0.06 mV, and at ss -0.13, 0.19, 5.4 and 0.24 mV. The carry from the window before is not met yet.
 
 ![Held outputs of the stream bench at tt](doc/stream_tt.png)
 
