@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work by reviewers who had only the
-requirements and the plan. A second reading of the plan and the specification added three
-cases (R1 to R3). Every case below was worked for a concrete failing example, and the plan
-or the design was changed for each. No requirement or limit was eased.
+The plan of the channel was examined before design work, with only the requirements and
+the plan to hand, by working concrete failing cases through it. A second reading of the plan
+and the specification added three cases (R1 to R3). The plan or the design was changed for
+each case, and no requirement or limit was eased.
 
 The figures in the last column come from the schematic runs named in the README's table of
 results, at the corner given.
@@ -42,7 +42,7 @@ results, at the corner given.
      - serious
      - Triode devices of 12 um and followers of 40 um, each as two instances; Gm input
        pair as 24 instances a side; large PMOS loads and tails.
-     - offset_a and offset_b, 30 samples at tt and ss: 108 and 106 mV at tt. Not met yet,
+     - offset_a and offset_b, 30 samples at tt and ss: 92.5 and 90.2 mV at tt. Not met yet,
        see signoff/pending.
    * - DR4
      - The power run with the sequencer's cells on transistors and the planted faults'

@@ -14,7 +14,7 @@ IBIAS (20 uA) --> bias: mirrors and replicas for VR, VCMO and the cascode gates
 
 ## Results
 
-Every figure below is from the schematics (transistors with estimated wire loads, no layout is drawn yet), from `signoff sim` runs of each bench at tt, ss and ff made on 2026-12-19. The offset, cmfb, noise and power figures come from runs made just before the last change to the switch drivers, a longer pull-down pulse at the start of each reset. The other figures come from this tree. The CI run, `signoff run signoff/channel.toml`, runs the same benches on the same netlists. No figure comes from the model or from an extracted layout yet. Items that are not met are listed, with their reasons, in signoff/pending.
+Every figure below is from the schematics (transistors with estimated wire loads, no layout is drawn yet), from the run of `.ci/run` on a clean clone of commit 93b13a9 on 2026-12-20, whose `signoff run signoff/channel.toml` ended in SIGNOFF OPEN after 1445 s. No figure comes from the model or from an extracted layout yet. Items that are not met are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -25,7 +25,7 @@ Every figure below is from the schematics (transistors with estimated wire loads
 | band_flatness (dB) | 2 | 1.23 | 1.33 | 1.16 | schematic |
 | hold_droop (mV) | 3 | | | 0.25 | schematic |
 | test_mode_inl (mV) | 6 | 6.23, not met | 9.58, not met | 4.53 | schematic |
-| offset_a, offset_b (mV, 3 sigma) | 75 | 108, 106, not met | not run | | schematic, 30 samples |
+| offset_a, offset_b (mV, 3 sigma) | 75 | 92.5, 90.2, not met | 92.1, 90.1, not met | | schematic, 30 samples |
 | cmfb_phase_margin (deg) | 55 | 74.6 | 87.2 | 62.7 | schematic |
 | power (mW) | 9 | 2.80 | | | schematic, sequencer gates on transistors |
 | held_noise, stretch (mV) | 1 | 0.80 | 0.73 | 0.86 | schematic, estimate from .noise |
