@@ -28,19 +28,21 @@ if ! grep -q psp103 "$work/.spiceinit"; then
 fi
 
 # DECK
-# The first frame is measured, from the falling clock edge before A's first
-# window (15 ns) over the 24 cycles of 2S. KLU, a relative tolerance of 3e-3
-# and a largest step of 100 ps cut the run to about five minutes. Over 15 to
-# 25 ns they gave an average within 1% of a run with the default tolerance
-# and steps of 5 ps at most.
+# The run starts from zero on every node (uic) and ramps the supplies in 1 ns
+# with reset held low, so that no operating point of the latches has to be
+# solved. The first frame is measured, from the falling clock edge before A's
+# first window (15 ns) over the 24 cycles of 2S. KLU, a relative tolerance of
+# 3e-3 and a largest step of 100 ps cut the run to about four minutes on one
+# core. Over 15 to 25 ns they gave an average within 1% of a run with the
+# default tolerance and steps of 5 ps at most.
 cat > "$work/logic_power.sp" <<EOF
 * sequencer gates on transistors at 400 MHz
 .include $header
 .include $stdcell
 .include $gates
 
-vsupply vdd 0 {vdd}
-vdriver vdriver 0 {vdd}
+vsupply vdd 0 PWL(0 0 1n {vdd})
+vdriver vdriver 0 PWL(0 0 1n {vdd})
 
 * CLOCK AND RESET
 vclock clock_source 0 PULSE(0 {vdd} 1.23n 40p 40p 1.21n 2.5n)
@@ -51,7 +53,7 @@ vreset rst_n 0 PWL(0 0 4.98n 0 5.02n {vdd})
 * PINS
 * WSTART 0, WLEN 12, SLEN 12, MODE 00
 vlow low 0 0
-vhigh high 0 {vdd}
+vhigh high 0 PWL(0 0 1n {vdd})
 
 xsequencer clk rst_n low low low low low low low low low low high high
 + low low high high low low low low low low
@@ -77,7 +79,7 @@ xload_valid_b valid_b vdriver driver_input
 set num_threads=1
 option klu reltol=3e-3
 save vdd clk win_a win_b vsupply#branch vclock_pin#branch
-tran 100p 75.2n
+tran 100p 75.2n uic
 let supply_power = -v(vdd)*i(vsupply)
 let clock_power = v(clk)*i(vclock_pin)
 meas tran supply_w AVG supply_power from=15n to=75n

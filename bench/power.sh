@@ -15,7 +15,9 @@ grep -E '^[[:space:]]*osdi[[:space:]]' "$kit/libs.tech/ngspice/.spiceinit" > "$w
   cat "$header" "$netlist"
   tail -n +2 "$root/bench/power_channel.spice" | sed "s#\\\$ROOT#$root#g"
 } > "$work/power_channel.sp"
+start=$SECONDS
 (cd "$work" && PDK=ihp-sg13g2 ngspice -b power_channel.sp > power_channel.log 2>&1)
+echo "power: the channel run took $((SECONDS - start)) s" >&2
 if grep -qiE '^error|failed|too small|aborted|fatal' "$work/power_channel.log"; then
   echo "power: the channel run failed, see $work/power_channel.log" >&2
   exit 1
@@ -25,7 +27,9 @@ channel=$(grep -oE 'channel_power_mw = [-+0-9.eE]+' "$work/power_channel.log" | 
 [ -n "$channel" ] || { echo "power: no channel power in $work/power_channel.log" >&2; exit 1; }
 
 # SEQUENCER GATES ON TRANSISTORS
+start=$SECONDS
 logic=$(bash "$root/bench/logic_power.sh" | awk '/^logic_power_mw = / {print $3}')
+echo "power: the gate-level run took $((SECONDS - start)) s" >&2
 [ -n "$logic" ] || { echo "power: no logic power" >&2; exit 1; }
 
 # FIGURES

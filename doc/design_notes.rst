@@ -101,6 +101,54 @@ of about 0.15 V at tt), so their current follows their threshold almost as in we
 inversion, and the kit draws a length mismatch of 2 nm for each of the two instances at
 L 0.13 um. The next step is a deeper triode bias and more instances in the lower quad.
 
+First reading after a reset in mid-stream
+-----------------------------------------
+
+The reset bench drops RSTN for 195 ns in mid-stream under a steady full-scale
+carrier and compares each output's first reading after the release with its
+second. The row reading_after_reset holds the difference to 0.3 mV, like the
+other memory rows. Run reset (signoff sim, all three corners) read 0.51 mV on A
+and 2.80 mV on B at tt, -1.04 and 1.41 mV at ss, and 0.79 and 3.64 mV at ff.
+
+Cause, from node voltages saved at tt: in the one reset cycle before each window
+in the stream, the buffer pull-down drags the pair's plates down through the
+follower's gate capacitance and the closed hold switch, and the weak VCMO switches
+cannot bring them back in time. Each window in the stream therefore starts with
+the plates at 0.68 to 0.69 V, while after a long reset they start at VCMO,
+0.71 V. At full scale the Gm output reaches the limit of its PMOS cascode (the
+margin is -8 mV at tt), so a start 23 mV higher raised B's reading by about
+1%. A smaller part is the carry from the window before (see above): after the
+reset, A's first window follows the dump pair rather than a full-scale window
+of B.
+
+Attempts, each at tt on a scratch copy of the reset deck with the blocks edited:
+
+- VCMO switches in the A and B pairs of 16 um PMOS and 4 um NMOS at L 0.13 um
+  in place of 1 um and 0.5 um at L 1 um: -0.25 mV on A, 3.01 mV on B. The plates
+  then follow VCMO itself, which the drag pulls from 0.709 to 0.676 V, because the
+  VCMO follower only sinks current quickly and its 1.4 pF cannot hold it.
+- The same switches with 15 pF more on VCMO: the plates start each window at
+  0.707 V against 0.711 V after the reset, and B's error fell to 0.88 mV, but A
+  read -1.22 mV. What is left on A is the carry from the window before, which the
+  steady-state readings all contain and the first one after the reset does not.
+  VCMO also sat 5 to 10 mV lower in the stream, which the slow corner cannot
+  spare (VCMO is 0.665 V there already).
+
+Neither was kept. A fix needs a VCMO buffer that sources current as fast as it
+sinks it, with the stronger switches, and the carry from the window before
+removed. The row stays on the pending list with the figures of the design as it
+stands.
+
+Power bench stopped in CI
+-------------------------
+
+In one CI run the power bench had not finished after its 30 minutes, although
+it takes about 5 minutes on one free core here (101 s for the channel and 214 s
+for the sequencer's gates). What stalled was not found from the output that CI
+printed. The gate-level run now starts from zero on every node with the supplies
+ramped (uic), so that no operating point of the latches has to be solved, and
+the bench prints the time of each of its two runs.
+
 Power bench reading its own log
 -------------------------------
 

@@ -131,5 +131,8 @@ results, at the corner given.
      - serious
      - Each pair's top plates are tied to VCMO through small switches while the pair is
        in reset.
-     - first_reading, from the stream bench: 0.06 mV at tt, 0.24 mV at ss. A long reset in
-       mid-stream is not run yet.
+     - first_reading, from the stream bench: 0.06 mV at tt, 0.24 mV at ss.
+       reading_after_reset, from the reset bench (195 ns in mid-stream, full-scale
+       carrier): 2.80 mV at tt and 3.64 mV at ff on output B. Not met yet: the reset now
+       leaves each pair at VCMO, but the one-cycle reset in the stream does not, see
+       the design notes and signoff/pending.

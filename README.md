@@ -32,7 +32,7 @@ Every figure below is from the schematics (transistors with estimated wire loads
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | | RTL in Icarus |
 | model_agreement, flow rows | | not built | | | |
 
-The project also holds four rows of its own on the stream bench, each at 0.3 mV, a tenth of a 25 mV reading: the memory of an output (memory_same_output, zero_after_full), the carry from the window before (carry_previous_window) and the first reading after power-up (first_reading). At tt they read 0.00, 0.12, 2.7 and 0.06 mV, and at ss -0.13, 0.19, 5.4 and 0.24 mV. The carry from the window before is not met yet.
+The project also holds four rows of its own on the stream bench, each at 0.3 mV, a tenth of a 25 mV reading: the memory of an output (memory_same_output, zero_after_full), the carry from the window before (carry_previous_window) and the first reading after power-up (first_reading). At tt they read 0.00, 0.12, 2.7 and 0.06 mV, and at ss -0.13, 0.19, 5.4 and 0.24 mV. The carry from the window before is not met yet. A fifth row, reading_after_reset, on the reset bench, holds each output's first full-scale reading after a 195 ns reset in mid-stream to within 0.3 mV of its second; it is not met yet.
 
 ![Held outputs of the stream bench at tt](doc/stream_tt.png)
 
