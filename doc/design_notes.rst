@@ -85,9 +85,30 @@ A zero symbol right after a full-scale window of the other pair still reads more
   that the squarer and Gm delays fall in the dead time between windows: 2.6 mV.
 
 A PMOS cascode of L 0.6 um in place of 0.3 um in the Gm cell left the carry unchanged
-(7.0 mV against 6.9 mV), so the memory is not at that node. The remaining 2.6 mV is not
-traced yet. The NMOS cascode node under the 240 um input pair and the degeneration nodes
-are the next candidates. The row stays on the pending list with its best figure.
+(7.0 mV against 6.9 mV).
+
+Trace of the remaining 2.6 mV, from a stream run at tt with the Gm cell's inner nodes
+saved, comparing A's zero window after B's full-scale one with A's zero window after a
+zero one. At the boundary the differences across the pair are: squarer output 64 mV,
+NMOS cascode sources (under the 240 um input pair) -32 mV, PMOS cascode sources -6 mV.
+The equaliser brings the Gm output from 343 mV to 5.8 mV by 0.7 ns, and A's pair joins
+the Gm output about 0.9 ns after the boundary. By then the squarer output has fallen to
+about 1 mV, but the NMOS cascode sources still hold 12 mV, decaying with about 0.3 ns,
+and the PMOS cascode sources 3.8 mV. A's pair takes 2.8 mV in the next 1.1 ns and
+3.0 mV by 3 ns, after which it stays. An estimate of the charges (not a run) puts
+about half of it on the NMOS cascode sources (some 130 fF of input-pair drain and
+gate-drain capacitance at 12 mV), and the rest on the equaliser's residue and the PMOS
+cascode sources. So the carry is the tail of the signal path's pole at the NMOS cascode
+sources, which arrives after the window boundary and after the equaliser. A run with
+the bench's bursts 0.4 ns earlier read 1.93 mV on A, but it also moves the zero
+references, which then take the head of the next burst, so it does not separate the
+two parts.
+
+Ways out, not tried yet: a faster pole at the cascode sources (less capacitance under
+the input pair, or more cascode transconductance), or every window switch edge delayed
+by the path's latency (about 0.5 ns), so that each window ends when its own symbol's
+tail has arrived rather than at the clock edge. The row stays on the pending list with
+its best figure.
 
 Offset
 ------

@@ -14,7 +14,7 @@ IBIAS (20 uA) --> bias: mirrors and replicas for VR, VCMO and the cascode gates
 
 ## Results
 
-Every figure below is from the schematics (transistors with estimated wire loads, no layout is drawn yet), from the run of `.ci/run` on a clean clone of commit 93b13a9 on 2026-12-20, whose `signoff run signoff/channel.toml` ended in SIGNOFF OPEN after 1445 s. No figure comes from the model or from an extracted layout yet. Items that are not met are listed, with their reasons, in signoff/pending.
+Every figure below is from the schematics (transistors with estimated wire loads, no layout is drawn yet), from the run of `.ci/run` on a clean clone of commit 0b9bab5 on 2026-12-20, whose `signoff run signoff/channel.toml` ended in SIGNOFF OPEN; the whole run took 1776 s. No figure comes from the model or from an extracted layout yet. Items that are not met are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -32,7 +32,7 @@ Every figure below is from the schematics (transistors with estimated wire loads
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | | RTL in Icarus |
 | model_agreement, flow rows | | not built | | | |
 
-The project also holds four rows of its own on the stream bench, each at 0.3 mV, a tenth of a 25 mV reading: the memory of an output (memory_same_output, zero_after_full), the carry from the window before (carry_previous_window) and the first reading after power-up (first_reading). At tt they read 0.00, 0.12, 2.7 and 0.06 mV, and at ss -0.13, 0.19, 5.4 and 0.24 mV. The carry from the window before is not met yet. A fifth row, reading_after_reset, on the reset bench, holds each output's first full-scale reading after a 195 ns reset in mid-stream to within 0.3 mV of its second; it is not met yet.
+The project also holds four rows of its own on the stream bench, each at 0.3 mV, a tenth of a 25 mV reading: the memory of an output (memory_same_output, zero_after_full), the carry from the window before (carry_previous_window) and the first reading after power-up (first_reading). At tt they read 0.00, 0.12, 2.7 and 0.06 mV, and at ss -0.13, 0.19, 5.4 and 0.24 mV. The carry from the window before is not met yet. A fifth row, reading_after_reset, on the reset bench, holds each output's first full-scale reading after a 195 ns reset in mid-stream to within 0.3 mV of its second. It is not met yet: the two readings differ by 2.80 mV at tt, 1.41 mV at ss and 3.64 mV at ff on output B, and by 0.51, -1.04 and 0.79 mV on output A.
 
 ![Held outputs of the stream bench at tt](doc/stream_tt.png)
 
