@@ -44,7 +44,7 @@ let a0 = ta
 let a1 = ta + p
 let b0 = tb
 let b1 = tb + p
-* The first window after the release must open at t1 and each must last 12 cycles.
+* A's first window after the release must close 12 cycles after t1, and B's 12 cycles later.
 let a0_expected = 386.25n
 let b0_expected = 416.25n
 if abs(a0 - a0_expected) > 0.5n

@@ -1,4 +1,5 @@
 * SEQUENCER IN ICARUS
+* The bridges' thresholds and levels need .param vdd.
 .subckt seq_cosim clk rstn ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 wl0 wl1 wl2 wl3
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 m0 m1 wa wb ra rb test va vb vdd vss
 
