@@ -10,18 +10,55 @@ mkdir -p "$work"
 
 # CHANNEL WITH THE SEQUENCER COSIMULATED
 grep -E '^[[:space:]]*osdi[[:space:]]' "$kit/libs.tech/ngspice/.spiceinit" > "$work/.spiceinit"
+# The project's .include files are written in, with $ROOT replaced, as signoff
+# does for a deck bench: ngspice itself would leave $ROOT in the cosimulation's
+# file name, and the sequencer would not load.
+expand() {
+  local line file
+  while IFS= read -r line || [ -n "$line" ]; do
+    if [[ $line =~ ^\.include[[:space:]]+\$ROOT/([^[:space:]]+) ]]; then
+      file=$root/${BASH_REMATCH[1]}
+      [ -s "$file" ] || { echo "power: missing $file" >&2; exit 1; }
+      expand < "$file"
+    else
+      printf '%s\n' "${line//\$ROOT/$root}"
+    fi
+  done
+}
 {
   echo "* power of the channel"
   cat "$header" "$netlist"
-  tail -n +2 "$root/bench/power_channel.spice" | sed "s#\\\$ROOT#$root#g"
+  tail -n +2 "$root/bench/power_channel.spice" | expand
 } > "$work/power_channel.sp"
+if grep -q '\$ROOT' "$work/power_channel.sp"; then
+  echo "power: \$ROOT left in $work/power_channel.sp" >&2
+  exit 1
+fi
 start=$SECONDS
 (cd "$work" && PDK=ihp-sg13g2 ngspice -b power_channel.sp > power_channel.log 2>&1)
 echo "power: the channel run took $((SECONDS - start)) s" >&2
-if grep -qiE '^error|failed|too small|aborted|fatal' "$work/power_channel.log"; then
+# A file that ngspice can't open, or a cosimulation whose ports don't match,
+# is only a message in its log, and the run goes on without the sequencer.
+if grep -qiE '^error|failed|too small|aborted|fatal|unable to open|mismatched' "$work/power_channel.log"; then
   echo "power: the channel run failed, see $work/power_channel.log" >&2
+  grep -iE '^error|failed|too small|aborted|fatal|unable to open|mismatched' "$work/power_channel.log" | head -n 5 >&2
   exit 1
 fi
+# The windows must open where the sequencer puts them: A's first at 16.25 ns
+# and B's first a window later.
+python3 - "$work/power_channel.log" <<'EOF2'
+import re
+import sys
+
+text = open(sys.argv[1]).read()
+expected = {"open_a": 16.25e-9, "open_b": 46.25e-9}
+for name, at in expected.items():
+    found = re.findall(rf"\b{name}\s*=\s*([-+0-9.eE]+)", text)
+    if not found:
+        sys.exit(f"power: no {name} in the channel run, so the sequencer did not run")
+    if abs(float(found[-1]) - at) > 1e-9:
+        sys.exit(f"power: {name} at {float(found[-1]) * 1e9:.2f} ns, expected {at * 1e9:.2f} ns")
+EOF2
 # ngspice's progress line has no newline, so the figure may follow it on the same line
 channel=$(grep -oE 'channel_power_mw = [-+0-9.eE]+' "$work/power_channel.log" | tail -n 1 | awk '{print $3}')
 [ -n "$channel" ] || { echo "power: no channel power in $work/power_channel.log" >&2; exit 1; }

@@ -19,8 +19,11 @@ Venv env 0 pwl(0 0
 .control
 set num_threads=1
 option method=gear
-save vdd vdd#branch
+save vdd vdd#branch wa wb
 tran 20p 200n
+* the sequencer's first window on each pair, which bench/power.sh checks
+meas tran open_a when v(wa)=0.6 rise=1
+meas tran open_b when v(wb)=0.6 rise=1
 set wr_singlescale
 set wr_vecnames
 wrdata power_channel.txt vdd vdd#branch

@@ -163,12 +163,27 @@ stands.
 Power bench stopped in CI
 -------------------------
 
-In one CI run the power bench had not finished after its 30 minutes, although
-it takes about 5 minutes on one free core here (101 s for the channel and 214 s
-for the sequencer's gates). What stalled was not found from the output that CI
-printed. The gate-level run now starts from zero on every node with the supplies
-ramped (uic), so that no operating point of the latches has to be solved, and
-the bench prints the time of each of its two runs.
+In two CI runs the power bench had not finished after its 30 minutes, although
+it takes about 5 minutes on one free core here. The second of those runs already
+started the gate-level run from zero on every node with the supplies ramped
+(uic), so that no operating point of the latches has to be solved.
+
+Reading the channel run's log here then showed that its sequencer had never
+loaded. The bench writes the channel deck itself and replaced $ROOT only in its
+own file, so the cosimulation's file name in the included sequencer_cosim.inc
+kept $ROOT. ngspice could not open that file and went on with a cosimulation of
+no ports: no window, hold or reset switched. ngspice reports this only as a
+message in its log, which the bench did not look for. The channel power printed
+before, 2.07 mW at tt, was therefore that of a channel that never switched; with
+the sequencer running it is 2.23 mW (`signoff sim signoff/channel.toml power
+--corner tt`, schematic).
+
+The bench now writes in every project .include with $ROOT replaced, as signoff
+does for a deck bench, fails on a file that ngspice can't open or a
+cosimulation whose ports don't match, and checks that each pair's first window
+opens where the sequencer puts it. It prints the time of each of its two runs,
+and .ci/run prints those lines. Whether the run without the sequencer is what
+stalled on the CI machine is not known: here it finished in about two minutes.
 
 Power bench reading its own log
 -------------------------------
