@@ -51,7 +51,7 @@ results, at the corner given.
      - The power bench runs the channel with the sequencer cosimulated and the mapped
        gates alone on transistors over one 2S period, and adds the two. Faults rerun
        short rows.
-     - the power row, 2.80 mW at tt, and the CI time that .ci/run prints.
+     - the power row, 2.96 mW at tt, and the CI time that .ci/run prints.
    * - DR5
      - A_in and H_in act before the squarer, so they enter the held value squared, and
        the DC test path bypassed both.

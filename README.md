@@ -14,7 +14,7 @@ IBIAS (20 uA) --> bias: mirrors and replicas for VR, VCMO and the cascode gates
 
 ## Results
 
-Every figure below is from the schematics (transistors with estimated wire loads, no layout is drawn yet), from the run of `.ci/run` on a clean clone of commit 0b9bab5 on 2026-12-20, whose `signoff run signoff/channel.toml` ended in SIGNOFF OPEN; the whole run took 1776 s. No figure comes from the model or from an extracted layout yet. Items that are not met are listed, with their reasons, in signoff/pending.
+Every figure below is from the schematics (transistors with estimated wire loads, no layout is drawn yet), from the run of `.ci/run` on a clean clone of commit 8869251 on 2026-12-20, whose `signoff run signoff/channel.toml` ended in SIGNOFF OPEN; the whole run took 2834 s. No figure comes from the model or from an extracted layout yet. Items that are not met are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -27,7 +27,7 @@ Every figure below is from the schematics (transistors with estimated wire loads
 | test_mode_inl (mV) | 6 | 6.23, not met | 9.58, not met | 4.53 | schematic |
 | offset_a, offset_b (mV, 3 sigma) | 75 | 92.5, 90.2, not met | 92.1, 90.1, not met | | schematic, 30 samples |
 | cmfb_phase_margin (deg) | 55 | 74.6 | 87.2 | 62.7 | schematic |
-| power (mW) | 9 | 2.80 | | | schematic, sequencer gates on transistors |
+| power (mW) | 9 | 2.96 | | | schematic, sequencer gates on transistors |
 | held_noise, stretch (mV) | 1 | 0.80 | 0.73 | 0.86 | schematic, estimate from .noise |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | | RTL in Icarus |
 | model_agreement, flow rows | | not built | | | |
