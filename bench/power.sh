@@ -39,9 +39,10 @@ start=$SECONDS
 echo "power: the channel run took $((SECONDS - start)) s" >&2
 # A file that ngspice can't open, or a cosimulation whose ports don't match,
 # is only a message in its log, and the run goes on without the sequencer.
-if grep -qiE '^error|failed|too small|aborted|fatal|unable to open|mismatched' "$work/power_channel.log"; then
+broken='^error|failed|too small|aborted|fatal|unable to open|mismatched'
+if grep -qiE "$broken" "$work/power_channel.log"; then
   echo "power: the channel run failed, see $work/power_channel.log" >&2
-  grep -iE '^error|failed|too small|aborted|fatal|unable to open|mismatched' "$work/power_channel.log" | head -n 5 >&2
+  grep -iE "$broken" "$work/power_channel.log" | head -n 5 >&2
   exit 1
 fi
 # The windows must open where the sequencer puts them: A's first at 16.25 ns
