@@ -1,9 +1,20 @@
 .subckt cap_pair gp gn op on vcmo w wb h hb r rb vdd vss
 
 * CAPACITORS
-* 25.8 um square, 1.0 pF each
-XC1 tp vss cap_cmim w=25.8u l=25.8u
-XC2 tn vss cap_cmim w=25.8u l=25.8u
+* 1.0 pF each, as six 10.5 um units in parallel (1.0023 pF in the kit's model, against 1.0026 pF for
+* one 25.8 um square): the units of the common-centroid array drawn by layout/cap_pair.py
+XC1a tp vss cap_cmim w=10.5u l=10.5u
+XC1b tp vss cap_cmim w=10.5u l=10.5u
+XC1c tp vss cap_cmim w=10.5u l=10.5u
+XC1d tp vss cap_cmim w=10.5u l=10.5u
+XC1e tp vss cap_cmim w=10.5u l=10.5u
+XC1f tp vss cap_cmim w=10.5u l=10.5u
+XC2a tn vss cap_cmim w=10.5u l=10.5u
+XC2b tn vss cap_cmim w=10.5u l=10.5u
+XC2c tn vss cap_cmim w=10.5u l=10.5u
+XC2d tn vss cap_cmim w=10.5u l=10.5u
+XC2e tn vss cap_cmim w=10.5u l=10.5u
+XC2f tn vss cap_cmim w=10.5u l=10.5u
 
 * WINDOW SWITCHES
 * About 2 kohm at ss. A larger switch adds channel charge, which makes the integration gain depend
@@ -33,9 +44,5 @@ XM12 tp hb op vdd sg13_lv_pmos w=8u l=0.3u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8
 XM13 tn h on vss sg13_lv_nmos w=4u l=0.3u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XM14 tn hb on vdd sg13_lv_pmos w=8u l=0.3u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
 
-* WIRING
-Xw1 tp vss cparasitic c=20f
-Xw2 tn vss cparasitic c=20f
-Xw3 op vss cparasitic c=10f
-Xw4 on vss cparasitic c=10f
+* WIRING: drawn (layout/cap_pair.py); the extracted netlist carries it
 .ends cap_pair

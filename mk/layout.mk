@@ -1,0 +1,24 @@
+# LAYOUT
+# Each drawn block is a KLayout script layout/BLOCK.py that writes build/gds/BLOCK.gds with the kit's
+# PCells, which only the KLayout binary registers (run one at a time: IHP's PCells are not thread-safe).
+
+KLAYOUT     ?= klayout
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DRAWN       := cap_pair
+GDS_BUILD   := build/gds
+
+.PHONY: gds doc-layout FORCE
+
+gds: $(DRAWN:%=$(GDS_BUILD)/%.gds)
+
+# always rebuilt (seconds), so that a patched script is never hidden by an older GDS
+$(GDS_BUILD)/%.gds: layout/%.py FORCE
+	mkdir -p $(GDS_BUILD)
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r $<
+	test -s $@
+
+# the picture in the docs, rendered from the built GDS
+doc-layout: $(GDS_BUILD)/cap_pair.gds
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd gds=$< -rd png=doc/cap_pair_layout.png -rd size=640 -r layout/render.py
+
+FORCE:
