@@ -209,3 +209,49 @@ of 0.74 ns at tt brought the two figures to -0.62 and -0.58 mV at ss, with tt an
 unchanged within 0.1 mV.
 A pulse of about 1 ns at tt, which still leaves more than a nanosecond for the outputs to
 settle upward before the window opens, gave -0.13 and 0.19 mV at ss.
+
+Capacitor pair layout
+---------------------
+
+layout/cap_pair.py draws the pair from the kit's PCells (`make gds` writes
+build/gds/cap_pair.gds; doc/cap_pair_layout.png is rendered from it by `make
+doc-layout`). Each 1.0 pF capacitor is six 10.5 um cmim units in parallel, and the
+schematic now shows them so (1.0023 pF in the kit's model against 1.0026 pF for
+the 25.8 um square; netgen adds the units' areas and perimeters, so one square
+against six units would not match). The twelve units sit common-centroid in four
+columns and three rows, A B B A / B A A B / A B B A, inside a ring of 18 dummies
+whose top plates are joined and tied to the bottom plates (vss). The plate buses
+run on TopMetal1 in the channels between the rows, one bus a channel (tp, tn, tp,
+tn from the bottom), with no Metal5 under them, so neither plate runs over the
+other or over the ground sheet. The switches sit in two rows beside the array,
+with their source/drain tracks on Metal3.
+
+signoff/cap_pair.toml (kind analog) passes DRC with no error, LVS with a match,
+and its row hold_leakage: the pair alone, holding 341 mV across its plates with
+its Gm side at the opposite extremes, moves its held differential by 0.0017,
+0.0505 and 0.0167 mV over 27.5 ns at tt, ss and ff, against the 0.5 mV that the
+droop budget gives switch leakage. Its planted fault wires the n-side NMOS hold
+switch to the tp track, and LVS reports it.
+
+The first cut's extraction (Magic, capacitance only) gave tp and tn 37 and 33 fF
+to vss and 25 to 30 fF between them, against the schematic's estimate of 20 fF
+to vss each; about 13 fF of the coupling between the plates is in the reset
+switches and their strips. It also coupled each buffer gate to its plate, op to tp
+by 10 fF and on to tn by 12 fF, through adjacent tracks and Metal4 columns. With
+that netlist the droop bench at tt read 47 mV (schematic 0.21 mV): during the
+window the buffer gates, cut off from the plates, follow the plates' ramp by some
+30 to 40 mV, and the held reading fell from 304 to 272 mV. The stream bench at tt on that netlist gave full_scale_mv 269.7 to 270.8 (schematic 301.9), and 0.48, 0.52, 1.08 and -0.54 mV for memory_same_output, zero_after_full, carry_previous_window and first_reading (schematic 0.00, 0.12, 2.7 and 0.06). Reordering the tracks,
+with vcmo alone beside op and on and an empty slot between other nets that a
+switch joins, brought op-tp and on-tn to about 5 fF each; what is left runs in the
+hold switches' own source/drain strips, which rise side by side on Metal2 to their
+tracks. The next step is to bring each strip onto Metal2 only at the end that
+faces its track and to put op and on nearest the devices; the row stays pending.
+
+An NMOS with its bulk tied to its source in the kit's isolbox (a 10 um isolbox
+with its contact ring on vdd, an NMOS and a ptap inside, a ptap outside on vss)
+extracts with its bulk as the source's net: `signoff extract` matched a schematic
+with the bulk on the source, and refused one with the bulk on vss ("port s also
+has 1 sg13_lv_nmos body; port vss lacks 1"). Magic gives no device for the
+isolbox itself, so the p-well to deep n-well junction between the source and vdd
+is missing from the extracted netlist (only 0.9 fF of wiring): the buffer's
+follower sources would lack that junction's capacitance in simulation.

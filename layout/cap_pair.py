@@ -5,14 +5,17 @@
 # It writes build/gds/cap_pair.gds (built, never committed).
 #
 # Floor plan, bottom to top:
-#   capacitor array: 6 x 4 MIM units of 0.25 pF on one Metal5 sheet (vss). The inner 4 x 2 units
-#     are common-centroid, A B B A over B A A B (A: tp, XC1; B: tn, XC2); the ring of 16 dummies
-#     around them has its top plates joined on TopMetal1 and tied to the sheet (vss).
-#     Each inner row carries a tp bus and a tn bus on TopMetal2, with TopVia2 down to its units.
+#   capacitor array: 6 x 5 MIM units of 1/6 pF. The inner 4 x 3 units are common-centroid,
+#     A B B A / B A A B / A B B A (A: tp, XC1a-f; B: tn, XC2a-f). The ring of 18 dummies around them
+#     has its top plates joined (TopMetal1 along the rows, TopMetal2 hops up the side columns) and
+#     tied by TopVia1 to the bottom plates, which are Metal5 strips along the rows, joined up the left
+#     column (vss). Between the rows run four channels, each with one TopMetal1 bus (tp, tn, tp, tn
+#     from the bottom); every inner unit reaches the bus of its net next to it by a stub. No Metal5
+#     lies under the channels. The buses go right to two TopMetal2 risers, one for each plate.
 #   switches, right above the array: ptap row (vss), NMOS source/drain tracks (Metal3), NMOS row,
 #     gate tracks (Metal3), PMOS row, PMOS source/drain tracks (Metal3), ntap row (vdd).
 #     Metal4 columns at the right join the NMOS and PMOS tracks of each net; those of tp and tn
-#     come down to the array's buses on TopMetal1 (tn) and TopMetal2 (tp).
+#     come down to the risers.
 # Every port is labelled on metal in the top cell, named as in the schematic.
 
 import os
@@ -54,11 +57,14 @@ PLATE_NET = {"A": "tp", "B": "tn"}
 # ROUTING
 TRACK = 0.3             # Metal2/3/4 wire width
 TRACK_PITCH = 0.8
-# source/drain tracks, farthest from the devices first: the Gm outputs (gp, gn) apart from the held
-# nodes (tp, tn, op, on), with the quiet vcmo between them, and tp apart from tn
-SD_NETS = ["tn", "on", "op", "tp", "vcmo", "gn", "gp"]
+# source/drain tracks, farthest from the devices first (None: an empty slot). The buffer gates (op, on)
+# must stay quiet while their plates ramp in the window, and the held plates while the Gm outputs
+# ramp in the other pair's window: op and on sit beside vcmo only, and an empty slot parts every
+# other pair of nets that one switch joins.
+SD_NETS = ["tn", None, "gn", "gp", None, "tp", None, "vcmo", "op", "on"]
 N_GATES, P_GATES = ["w", "r", "h"], ["wb", "rb", "hb"]
-JOIN = ["gp", "gn", "vcmo", "op", "on"]                 # Metal4 columns left of tn and tp, in the same spirit
+JOIN = ["on", "op", "vcmo", "gp", "gn"]                 # Metal4 columns left of tn and tp, in the same spirit
+JOIN_PITCH = 1.6
 DEVICE_GAP = 1.2
 
 L = {name: (num, dt) for name, num, dt in [
@@ -195,7 +201,7 @@ Y_P = Y_GATE[P_GATES[-1]] + 1.2                   # gate-side edge of every PMOS
 Y_PTRACK = [Y_P + max_p + 0.8 + TRACK_PITCH * (len(SD_NETS) - 1 - k) for k in range(len(SD_NETS))]
 Y_NTAP = Y_PTRACK[0] + 1.0
 
-X_JOIN = {net: X_TN - 1.6 - TRACK_PITCH * (len(JOIN) - 1 - k) for k, net in enumerate(JOIN)}
+X_JOIN = {net: X_TN - 2.4 - JOIN_PITCH * (len(JOIN) - 1 - k) for k, net in enumerate(JOIN)}
 X_JOIN["tn"], X_JOIN["tp"] = X_TN, X_TP
 
 
@@ -243,6 +249,8 @@ X1, X2 = min(xn1, xp1) - 1.0, max(xn2, xp2) + 0.5
 
 # tracks, joined between the rows by Metal4 columns; ports labelled on the NMOS set
 for k, net in enumerate(SD_NETS):
+    if net is None:
+        continue
     for y in (Y_NTRACK[k], Y_PTRACK[k]):
         hwire("Metal3", X1, X_JOIN[net] + 0.3, y)
         via(X_JOIN[net], y, "Metal3", "Metal4")
