@@ -242,7 +242,7 @@ that netlist the droop bench at tt read 47 mV (schematic 0.21 mV): during the
 window the buffer gates, cut off from the plates, follow the plates' ramp by some
 30 to 40 mV, and the held reading fell from 304 to 272 mV. The stream bench at tt on that netlist gave full_scale_mv 269.7 to 270.8 (schematic 301.9), and 0.48, 0.52, 1.08 and -0.54 mV for memory_same_output, zero_after_full, carry_previous_window and first_reading (schematic 0.00, 0.12, 2.7 and 0.06). Reordering the tracks,
 with vcmo alone beside op and on and an empty slot between other nets that a
-switch joins, brought op-tp and on-tn to about 5 fF each; what is left runs in the
+switch joins, brought op-tp and on-tn to about 5 fF each, and the droop bench at tt to 20.9 mV (settle_mv 4.75); what is left runs in the
 hold switches' own source/drain strips, which rise side by side on Metal2 to their
 tracks. The next step is to bring each strip onto Metal2 only at the end that
 faces its track and to put op and on nearest the devices; the row stays pending.
