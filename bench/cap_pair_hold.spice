@@ -1,13 +1,10 @@
 * cap_pair_hold: one pair alone holds a full-scale charge for 27.5 ns while its Gm side swings the other way
-* The window closes at 5 ns with the plates at VCMO plus and minus 0.17 V (0.34 V differential, the
-* plates' swing for a held output of 300 mV through A_h A_sf of 0.88); the Gm nodes then move to the
-* opposite extremes, as while the other pair integrates full scale, so every off switch sees the most
-* voltage. The hold switches stay closed into the buffer gates. Figure: the change of the held
-* differential (op - on) from 1.5 ns after the window closes to 27.5 ns later, which only leakage moves.
 Xdut gp gn op on vcmo w wb h hb r rb vdd 0 cap_pair
 
 Vdd vdd 0 {vdd}
 Vcm vcmo 0 0.70
+* plates at VCMO +-0.17 V when the window closes at 5 ns, then the Gm side swings to the other
+* extremes, so every off switch sees the most voltage
 Vgp gp 0 pwl(0 0.87 5.2n 0.87 6.2n 0.53)
 Vgn gn 0 pwl(0 0.53 5.2n 0.53 6.2n 0.87)
 Vw w 0 pwl(0 {vdd} 5n {vdd} 5.05n 0)
@@ -25,6 +22,9 @@ set num_threads=1
 option method=gear
 save op on
 tran 10p 36n
+
+* HELD CHANGE
+* from 1.5 ns after the window closes to 27.5 ns later, which only leakage moves
 meas tran p0 find v(op) at=6.5n
 meas tran n0 find v(on) at=6.5n
 meas tran p1 find v(op) at=34n

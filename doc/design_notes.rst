@@ -228,24 +228,19 @@ with their source/drain tracks on Metal3.
 
 signoff/cap_pair.toml (kind analog) passes DRC with no error, LVS with a match,
 and its row hold_leakage: the pair alone, holding 341 mV across its plates with
-its Gm side at the opposite extremes, moves its held differential by 0.0017,
-0.0505 and 0.0167 mV over 27.5 ns at tt, ss and ff, against the 0.5 mV that the
+its Gm side at the opposite extremes, moves its held differential by 0.0015,
+0.0153 and 0.0170 mV over 27.5 ns at tt, ss and ff (`signoff run
+signoff/cap_pair.toml` on the current layout), against the 0.5 mV that the
 droop budget gives switch leakage. Its planted fault wires the n-side NMOS hold
 switch to the tp track, and LVS reports it.
 
-The first cut's extraction (Magic, capacitance only) gave tp and tn 37 and 33 fF
-to vss and 25 to 30 fF between them, against the schematic's estimate of 20 fF
-to vss each; about 13 fF of the coupling between the plates is in the reset
-switches and their strips. It also coupled each buffer gate to its plate, op to tp
-by 10 fF and on to tn by 12 fF, through adjacent tracks and Metal4 columns. With
-that netlist the droop bench at tt read 47 mV (schematic 0.21 mV): during the
-window the buffer gates, cut off from the plates, follow the plates' ramp by some
-30 to 40 mV, and the held reading fell from 304 to 272 mV. The stream bench at tt on that netlist gave full_scale_mv 269.7 to 270.8 (schematic 301.9), and 0.48, 0.52, 1.08 and -0.54 mV for memory_same_output, zero_after_full, carry_previous_window and first_reading (schematic 0.00, 0.12, 2.7 and 0.06). Reordering the tracks,
-with vcmo alone beside op and on and an empty slot between other nets that a
-switch joins, brought op-tp and on-tn to about 5 fF each, and the droop bench at tt to 20.9 mV (settle_mv 4.75); what is left runs in the
-hold switches' own source/drain strips, which rise side by side on Metal2 to their
-tracks. The next step is to bring each strip onto Metal2 only at the end that
-faces its track and to put op and on nearest the devices; the row stays pending.
+The first cut, after one reordering of its tracks, extracted (Magic, capacitance
+only) with tp and tn at 37 and 35 fF to vss and 27 fF between them, against the
+schematic's estimate of 20 fF to vss each. It also coupled each buffer gate to its
+own plate (op to tp 5.1 fF, on to tn 5.0 fF) and each plate to its own Gm output
+(tp to gp 7.2 fF, tn to gn 9.2 fF). With that netlist the droop bench at tt read
+20.9 mV (47 mV before the reordering, schematic 0.21 mV), and the stream bench at
+tt gave full_scale_mv 270 (schematic 301.9).
 
 An NMOS with its bulk tied to its source in the kit's isolbox (a 10 um isolbox
 with its contact ring on vdd, an NMOS and a ptap inside, a ptap outside on vss)
@@ -255,3 +250,71 @@ has 1 sg13_lv_nmos body; port vss lacks 1"). Magic gives no device for the
 isolbox itself, so the p-well to deep n-well junction between the source and vdd
 is missing from the extracted netlist (only 0.9 fF of wiring): the buffer's
 follower sources would lack that junction's capacitance in simulation.
+
+Buffer gates following the plates in the window
+-----------------------------------------------
+
+The 20.9 mV was not a droop of the held value. The droop bench fits its line on
+both outputs after both close times, so one of the two intervals of each output
+is its own window, in which the output must stay at the reset value. During the
+window the floating buffer gate followed its plate's ramp through the coupling
+above, and the output rose by some 20 mV. The held interval itself drooped by
+1.25 mV, from the Gm outputs' ramp in the other pair's window. We found that most
+of the coupling sat in the switches' own Metal2, which ran over the whole length
+of each strip and on down to tracks up to 11 um away, side by side with the strip
+of the switch's other net.
+
+The fix has three parts:
+
+- Each strip now reaches Metal2 only by one Via1 at the end that faces its track.
+- The tracks are reordered with vss shields, so that op runs beside tn, on beside
+  tp, tn beside gp and tp beside gn. The track starts of op, on and gn are trimmed
+  on the extracted netlist so that what each sensitive net takes from the other
+  side cancels what it takes from its own side to within 0.01 fF, and the plates'
+  ramp reaches the buffer gates, and the Gm outputs' ramp the plates, as common
+  mode only.
+- The hold and window PMOS now put the same nets on their outer strips on both
+  sides, as the schematic's junction areas do.
+
+A first try that cancelled the coupling but left op with 3.3 fF more in total
+than on read 3.8 mV at tt. The output then settled by 7 mV at the start of each
+window, because the follower's output drags its floating gate through Cgs as it
+recovers from the pull-down, and the drag differs with the gate's total load.
+Trimming op and on to the same total (16.7 fF) brought the droop bench to 1.1 mV,
+and what was left came from the hold PMOS. Its outer strips were op on one side
+and tn on the other, so op had 1.2 um^2 more junction than on. With the strips
+made alike, the outputs stay within 0.4 mV of the reset value through the window,
+as on the schematic.
+
+The coupling between the named nets in fF, first cut and now (`signoff extract
+signoff/cap_pair.toml cap_pair`):
+
+=========  =========  =====
+Nets       First cut  Now
+=========  =========  =====
+tp, tn     27.5       18.3
+tp, op     5.1        4.3
+tn, op     0.4        4.0
+tn, on     5.0        3.8
+tp, on     0.4        4.2
+op, on     4.9        1.2
+op, vcmo   5.7        1.5
+tp, gp     7.2        3.1
+tp, gn     0.2        2.0
+tn, gn     9.2        3.8
+tn, gp     0.5        5.2
+gp, gn     6.1        1.0
+tp, vss    37.2       39.1
+tn, vss    35.0       31.3
+=========  =========  =====
+
+Every coupling of tp, tn, op and on to a gate line (w, wb, h, hb, r, rb) is
+below 0.7 fF, and it moves only at the window's edges.
+
+With the extracted pair, `signoff sim signoff/channel.toml droop` gave
+droop_mv 0.51 at tt and 0.40 at ff (settle_mv 1.20 and 0.38), and `signoff sim
+signoff/channel.toml stream` at tt gave full_scale_mv 277.8 to 278.6,
+memory_same_output -0.01, zero_after_full 0.09, first_reading -0.07 and
+carry_previous_window 2.56 mV. Full scale is 8% below the schematic's 301.9 mV,
+because the schematic leaves out the plates' wiring (31 to 39 fF to vss and
+18 fF between them in the table).

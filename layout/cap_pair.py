@@ -1,23 +1,3 @@
-# Layout of cap_pair (circuit/cap_pair.spice) from the kit's device cells.
-#
-# Run from the project's root with the KLayout binary, which registers the kit's PCells:
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/cap_pair.py
-# It writes build/gds/cap_pair.gds (built, never committed).
-#
-# Floor plan, bottom to top:
-#   capacitor array: 6 x 5 MIM units of 1/6 pF. The inner 4 x 3 units are common-centroid,
-#     A B B A / B A A B / A B B A (A: tp, XC1a-f; B: tn, XC2a-f). The ring of 18 dummies around them
-#     has its top plates joined (TopMetal1 along the rows, TopMetal2 hops up the side columns) and
-#     tied by TopVia1 to the bottom plates, which are Metal5 strips along the rows, joined up the left
-#     column (vss). Between the rows run four channels, each with one TopMetal1 bus (tp, tn, tp, tn
-#     from the bottom); every inner unit reaches the bus of its net next to it by a stub. No Metal5
-#     lies under the channels. The buses go right to two TopMetal2 risers, one for each plate.
-#   switches, right above the array: ptap row (vss), NMOS source/drain tracks (Metal3), NMOS row,
-#     gate tracks (Metal3), PMOS row, PMOS source/drain tracks (Metal3), ntap row (vdd).
-#     Metal4 columns at the right join the NMOS and PMOS tracks of each net; those of tp and tn
-#     come down to the risers.
-# Every port is labelled on metal in the top cell, named as in the schematic.
-
 import os
 import pya
 
@@ -36,12 +16,12 @@ NMOS = [
     ("M3", 4.0, 0.3, 1, "w", ("tn", "gn")),
 ]
 PMOS = [
-    ("M2", 8.0, 0.3, 2, "wb", ("gp", "tp")),
+    ("M2", 8.0, 0.3, 2, "wb", ("tp", "gp")),
     ("M12", 8.0, 0.3, 2, "hb", ("op", "tp")),
     ("M8", 1.0, 1.0, 1, "rb", ("vcmo", "tp")),
     ("M6", 42.0, 0.3, 5, "rb", ("tp", "tn")),
     ("M10", 1.0, 1.0, 1, "rb", ("tn", "vcmo")),
-    ("M14", 8.0, 0.3, 2, "hb", ("tn", "on")),
+    ("M14", 8.0, 0.3, 2, "hb", ("on", "tn")),
     ("M4", 8.0, 0.3, 2, "wb", ("tn", "gn")),
 ]
 
@@ -57,13 +37,13 @@ PLATE_NET = {"A": "tp", "B": "tn"}
 # ROUTING
 TRACK = 0.3             # Metal2/3/4 wire width
 TRACK_PITCH = 0.8
-# source/drain tracks, farthest from the devices first (None: an empty slot). The buffer gates (op, on)
-# must stay quiet while their plates ramp in the window, and the held plates while the Gm outputs
-# ramp in the other pair's window: op and on sit beside vcmo only, and an empty slot parts every
-# other pair of nets that one switch joins.
-SD_NETS = ["tn", None, "gn", "gp", None, "tp", None, "vcmo", "op", "on"]
+# Source/drain tracks, nearest the devices first. Each buffer gate runs beside the other side's
+# plate and a vss shield, and each plate beside the other side's Gm output, so that the plates' ramp
+# in the window and the Gm outputs' ramp in the hold couple in as common mode (see TRIM).
+SHIELD = "vss"
+SD_NETS = ["gp", "tn", "op", SHIELD, "on", "tp", "gn", SHIELD, "vcmo"]
 N_GATES, P_GATES = ["w", "r", "h"], ["wb", "rb", "hb"]
-JOIN = ["on", "op", "vcmo", "gp", "gn"]                 # Metal4 columns left of tn and tp, in the same spirit
+JOIN = ["on", "op", "vcmo", "gp", "gn"]                 # Metal4 columns left of tn and tp
 JOIN_PITCH = 1.6
 DEVICE_GAP = 1.2
 
@@ -191,15 +171,16 @@ for k, net in enumerate(channel_net):
     via(x_riser[net], y_channel[k], "TopMetal1", "TopMetal2")
 
 # SWITCHES
+# rows above the array: ptap (vss), NMOS tracks, NMOS, gate tracks, PMOS, PMOS tracks, ntap (vdd)
 Y_PTAP = ARRAY_TOP + 1.5                       # bottom of the ptap row
-Y_NTRACK = [Y_PTAP + 2.0 + TRACK_PITCH * k for k in range(len(SD_NETS))]
 max_n = max(w / ng for _, w, _, ng, _, _ in NMOS)
 max_p = max(w / ng for _, w, _, ng, _, _ in PMOS)
-Y_N = Y_NTRACK[-1] + 0.7 + max_n                 # gate-side edge of every NMOS active (its top)
+Y_N = Y_PTAP + 2.0 + TRACK_PITCH * (len(SD_NETS) - 1) + 0.7 + max_n   # gate-side edge of every NMOS active (its top)
+Y_NTRACK = [Y_N - max_n - 0.7 - TRACK_PITCH * k for k in range(len(SD_NETS))]
 Y_GATE = {g: Y_N + 1.2 + TRACK_PITCH * k for k, g in enumerate(N_GATES + P_GATES)}
 Y_P = Y_GATE[P_GATES[-1]] + 1.2                   # gate-side edge of every PMOS active (its bottom)
-Y_PTRACK = [Y_P + max_p + 0.8 + TRACK_PITCH * (len(SD_NETS) - 1 - k) for k in range(len(SD_NETS))]
-Y_NTAP = Y_PTRACK[0] + 1.0
+Y_PTRACK = [Y_P + max_p + 0.8 + TRACK_PITCH * k for k in range(len(SD_NETS))]
+Y_NTAP = Y_PTRACK[-1] + 1.0
 
 X_JOIN = {net: X_TN - 2.4 - JOIN_PITCH * (len(JOIN) - 1 - k) for k, net in enumerate(JOIN)}
 X_JOIN["tn"], X_JOIN["tp"] = X_TN, X_TP
@@ -226,18 +207,18 @@ def row(devices, kind, y_edge, s, tracks):
         box("Via1", gx - 0.095, y_edge + s * 0.345, gx + 0.095, y_edge + s * 0.535)
         vwire("Metal2", gx, y_edge + s * 0.30, Y_GATE[gate] + s * TRACK / 2)
         via(gx, Y_GATE[gate], "Metal2", "Metal3")
-        # sources and drains: Metal1 widened for Via1, Metal2 down (NMOS) or up (PMOS) to the tracks
+        # sources and drains: Via1 at the end of each strip that faces the tracks, so that the
+        # Metal2 of a switch's two nets runs side by side only as far as the nearer track
         strips = [b.moved(x, y0) for b in shapes_of(cell, "Metal1")]
         for i, b in enumerate(strips):
             net = nets[i % 2]
             cx = b.center().x
-            box("Metal1", cx - 0.125, b.bottom, cx + 0.125, b.top)
-            n = max(1, int((finger - 0.1) / 0.45))
-            for k in range(n):
-                cy = b.center().y + (k - (n - 1) / 2) * 0.45
-                box("Via1", cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+            end = b.bottom if s > 0 else b.top
+            vy = end + s * 0.2
+            box("Metal1", cx - 0.125, end, cx + 0.125, end + s * 0.4)
+            box("Via1", cx - 0.095, vy - 0.095, cx + 0.095, vy + 0.095)
             ty = tracks[SD_NETS.index(net)]
-            vwire("Metal2", cx, y_edge, ty - s * TRACK / 2)
+            vwire("Metal2", cx, vy + s * 0.15, ty - s * TRACK / 2)
             via(cx, ty, "Metal2", "Metal3")
         x += width + DEVICE_GAP
     return x_first, x - DEVICE_GAP
@@ -247,16 +228,38 @@ xn1, xn2 = row(NMOS, "nmos", Y_N, +1, Y_NTRACK)
 xp1, xp2 = row(PMOS, "pmos", Y_P, -1, Y_PTRACK)
 X1, X2 = min(xn1, xp1) - 1.0, max(xn2, xp2) + 0.5
 
-# tracks, joined between the rows by Metal4 columns; ports labelled on the NMOS set
+# TRACKS
+# joined between the rows by Metal4 columns; ports labelled on the NMOS set
+def track_end(net):
+    return X_JOIN[net] + 0.3
+
+
+# Track starts right of X1 (NMOS set, PMOS set), trimmed on the extracted netlist. The switches
+# couple op to tp, on to tn and each plate to its own Gm output, and the runs beside the other
+# side's net must cancel that to within 0.1 fF. op and on must also be equal in total (16.7 fF),
+# because the follower drags its floating gate through Cgs as it recovers from the pull-down, and
+# a difference shows as a settling step in the window. Retrim after any change to the switch rows.
+TRIM = {"op": (2.2, 2.2), "on": (0.86, 0.86), "gn": (19.3, 19.3)}
+
+
+X_SHIELD = X1 + 0.5
 for k, net in enumerate(SD_NETS):
-    if net is None:
+    if net == SHIELD:
+        end = max(track_end(SD_NETS[j]) for j in (k - 1, k + 1) if 0 <= j < len(SD_NETS) and SD_NETS[j] != SHIELD)
+        for y in (Y_NTRACK[k], Y_PTRACK[k]):
+            hwire("Metal3", X1, end, y)
+            via(X_SHIELD, y, "Metal3", "Metal4")
         continue
-    for y in (Y_NTRACK[k], Y_PTRACK[k]):
-        hwire("Metal3", X1, X_JOIN[net] + 0.3, y)
+    for y, trim in zip((Y_NTRACK[k], Y_PTRACK[k]), TRIM.get(net, (0.0, 0.0))):
+        hwire("Metal3", X1 + trim, track_end(net), y)
         via(X_JOIN[net], y, "Metal3", "Metal4")
     vwire("Metal4", X_JOIN[net], Y_NTRACK[k], Y_PTRACK[k])
     if net not in PLATE_NET.values():
-        label("Metal3", net, X1 + 0.2, Y_NTRACK[k])
+        label("Metal3", net, X1 + TRIM.get(net, (0.0, 0.0))[0] + 0.2, Y_NTRACK[k])
+
+# shield tracks join on a Metal4 column at the left, down to the ptap row
+shield_y = [y for k, net in enumerate(SD_NETS) if net == SHIELD for y in (Y_NTRACK[k], Y_PTRACK[k])]
+vwire("Metal4", X_SHIELD, Y_PTAP + 0.5, max(shield_y))
 for g, y in Y_GATE.items():
     hwire("Metal3", X1, X2, y)
     label("Metal3", g, X1 + 0.2, y)
@@ -274,7 +277,8 @@ ptap = pcell("ptap1", w="%gu" % round(X2 - X1, 2), l="1u")
 place(ptap, X1, Y_PTAP)
 label("Metal1", "vss", X1 + 0.5, Y_PTAP + 0.5)
 box("Metal5", X1, ARRAY_TOP - 1, X2, Y_PTAP + 1.0)
-for x in (X1 + 1.0, (X1 + X2) / 2, X2 - 1.5):
+via(X_SHIELD, Y_PTAP + 0.5, "Metal1", "Metal5")
+for x in ((X1 + X2) / 2, X2 - 1.5):
     via(x, Y_PTAP + 0.5, "Metal1", "Metal5")
 ntap = pcell("ntap1", w="%gu" % round(X2 - X1, 2), l="1u")
 place(ntap, X1, Y_NTAP)

@@ -1,6 +1,6 @@
 # LAYOUT
-# Each drawn block is a KLayout script layout/BLOCK.py that writes build/gds/BLOCK.gds with the kit's
-# PCells, which only the KLayout binary registers (run one at a time: IHP's PCells are not thread-safe).
+# Only the KLayout binary registers the kit's PCells. Run one at a time, because IHP's PCells are
+# not thread-safe.
 
 KLAYOUT     ?= klayout
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
