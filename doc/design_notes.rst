@@ -209,3 +209,112 @@ of 0.74 ns at tt brought the two figures to -0.62 and -0.58 mV at ss, with tt an
 unchanged within 0.1 mV.
 A pulse of about 1 ns at tt, which still leaves more than a nanosecond for the outputs to
 settle upward before the window opens, gave -0.13 and 0.19 mV at ss.
+
+Capacitor pair layout
+---------------------
+
+layout/cap_pair.py draws the pair from the kit's PCells (`make gds` writes
+build/gds/cap_pair.gds; doc/cap_pair_layout.png is rendered from it by `make
+doc-layout`). Each 1.0 pF capacitor is six 10.5 um cmim units in parallel, and the
+schematic now shows them so (1.0023 pF in the kit's model against 1.0026 pF for
+the 25.8 um square; netgen adds the units' areas and perimeters, so one square
+against six units would not match). The twelve units sit common-centroid in four
+columns and three rows, A B B A / B A A B / A B B A, inside a ring of 18 dummies
+whose top plates are joined and tied to the bottom plates (vss). The plate buses
+run on TopMetal1 in the channels between the rows, one bus a channel (tp, tn, tp,
+tn from the bottom), with no Metal5 under them, so neither plate runs over the
+other or over the ground sheet. The switches sit in two rows beside the array,
+with their source/drain tracks on Metal3.
+
+signoff/cap_pair.toml (kind analog) passes DRC with no error, LVS with a match,
+and its row hold_leakage: the pair alone, holding 341 mV across its plates with
+its Gm side at the opposite extremes, moves its held differential by 0.0015,
+0.0153 and 0.0170 mV over 27.5 ns at tt, ss and ff (`signoff run
+signoff/cap_pair.toml` on the current layout), against the 0.5 mV that the
+droop budget gives switch leakage. Its planted fault wires the n-side NMOS hold
+switch to the tp track, and LVS reports it.
+
+The first cut, after one reordering of its tracks, extracted (Magic, capacitance
+only) with tp and tn at 37 and 35 fF to vss and 27 fF between them, against the
+schematic's estimate of 20 fF to vss each. It also coupled each buffer gate to its
+own plate (op to tp 5.1 fF, on to tn 5.0 fF) and each plate to its own Gm output
+(tp to gp 7.2 fF, tn to gn 9.2 fF). With that netlist the droop bench at tt read
+20.9 mV (47 mV before the reordering, schematic 0.21 mV), and the stream bench at
+tt gave full_scale_mv 270 (schematic 301.9).
+
+An NMOS with its bulk tied to its source in the kit's isolbox (a 10 um isolbox
+with its contact ring on vdd, an NMOS and a ptap inside, a ptap outside on vss)
+extracts with its bulk as the source's net: `signoff extract` matched a schematic
+with the bulk on the source, and refused one with the bulk on vss ("port s also
+has 1 sg13_lv_nmos body; port vss lacks 1"). Magic gives no device for the
+isolbox itself, so the p-well to deep n-well junction between the source and vdd
+is missing from the extracted netlist (only 0.9 fF of wiring): the buffer's
+follower sources would lack that junction's capacitance in simulation.
+
+Buffer gates following the plates in the window
+-----------------------------------------------
+
+The 20.9 mV was not a droop of the held value. The droop bench fits its line on
+both outputs after both close times, so one of the two intervals of each output
+is its own window, in which the output must stay at the reset value. During the
+window the floating buffer gate followed its plate's ramp through the coupling
+above, and the output rose by some 20 mV. The held interval itself drooped by
+1.25 mV, from the Gm outputs' ramp in the other pair's window. We found that most
+of the coupling sat in the switches' own Metal2, which ran over the whole length
+of each strip and on down to tracks up to 11 um away, side by side with the strip
+of the switch's other net.
+
+The fix has three parts:
+
+- Each strip now reaches Metal2 only by one Via1 at the end that faces its track.
+- The tracks are reordered with vss shields, so that op runs beside tn, on beside
+  tp, tn beside gp and tp beside gn. The track starts of op, on and gn are trimmed
+  on the extracted netlist so that what each sensitive net takes from the other
+  side cancels what it takes from its own side to within 0.01 fF, and the plates'
+  ramp reaches the buffer gates, and the Gm outputs' ramp the plates, as common
+  mode only.
+- The hold and window PMOS now put the same nets on their outer strips on both
+  sides, as the schematic's junction areas do.
+
+A first try that cancelled the coupling but left op with 3.3 fF more in total
+than on read 3.8 mV at tt. The output then settled by 7 mV at the start of each
+window, because the follower's output drags its floating gate through Cgs as it
+recovers from the pull-down, and the drag differs with the gate's total load.
+Trimming op and on to the same total (16.7 fF) brought the droop bench to 1.1 mV,
+and what was left came from the hold PMOS. Its outer strips were op on one side
+and tn on the other, so op had 1.2 um^2 more junction than on. With the strips
+made alike, the outputs stay within 0.4 mV of the reset value through the window,
+as on the schematic.
+
+The coupling between the named nets in fF, first cut and now (`signoff extract
+signoff/cap_pair.toml cap_pair`):
+
+=========  =========  =====
+Nets       First cut  Now
+=========  =========  =====
+tp, tn     27.5       18.3
+tp, op     5.1        4.3
+tn, op     0.4        4.0
+tn, on     5.0        3.8
+tp, on     0.4        4.2
+op, on     4.9        1.2
+op, vcmo   5.7        1.5
+tp, gp     7.2        3.1
+tp, gn     0.2        2.0
+tn, gn     9.2        3.8
+tn, gp     0.5        5.2
+gp, gn     6.1        1.0
+tp, vss    37.2       39.1
+tn, vss    35.0       31.3
+=========  =========  =====
+
+Every coupling of tp, tn, op and on to a gate line (w, wb, h, hb, r, rb) is
+below 0.7 fF, and it moves only at the window's edges.
+
+With the extracted pair, `signoff sim signoff/channel.toml droop` gave
+droop_mv 0.51 at tt and 0.40 at ff (settle_mv 1.20 and 0.38), and `signoff sim
+signoff/channel.toml stream` at tt gave full_scale_mv 277.8 to 278.6,
+memory_same_output -0.01, zero_after_full 0.09, first_reading -0.07 and
+carry_previous_window 2.56 mV. Full scale is 8% below the schematic's 301.9 mV,
+because the schematic leaves out the plates' wiring (31 to 39 fF to vss and
+18 fF between them in the table).
