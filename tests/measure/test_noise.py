@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
+from conftest import write_waves
 from measure import MeasureError
-from measure.noise import held_noise
+from measure.noise import BOLTZMANN, band_rms, held_estimate, held_noise, main, sampled_ktc
 
 WINDOW = 30e-9
 S0 = 1e-16   # V^2/Hz
@@ -89,3 +90,95 @@ def test_grid_off_the_lower_limit_fails():
     frequency, psd = white()
     with pytest.raises(MeasureError, match="lower limit"):
         held_noise(frequency[1:], psd[1:], WINDOW, 1.0, low=frequency[0] + 1)
+
+
+# BAND RMS, KT/C AND THE ESTIMATE
+
+def test_sampled_ktc_of_a_one_picofarad_pair():
+    assert sampled_ktc(1e-12, 300) == pytest.approx(91.0e-6, rel=1e-3)
+
+
+def test_sampled_ktc_needs_positive_values():
+    with pytest.raises(MeasureError, match="positive"):
+        sampled_ktc(-1e-12, 300)
+
+
+def test_band_rms_of_a_single_pole():
+    corner = 1e8
+    frequency = np.logspace(3, 12, 721)
+    psd = S0 / (1 + (frequency / corner) ** 2)
+    assert band_rms(frequency, psd) == pytest.approx(np.sqrt(S0 * corner * np.pi / 2), rel=2e-3)
+
+
+def test_band_rms_between_limits():
+    frequency = np.logspace(3, 7, 801)
+    assert band_rms(frequency, np.full(frequency.size, S0), low=1e3, high=1e7) == pytest.approx(
+        np.sqrt(S0 * (1e7 - 1e3)), rel=1e-3)
+
+
+def test_band_rms_of_a_spectrum_that_has_not_rolled_off_fails():
+    frequency = np.logspace(3, 7, 801)
+    with pytest.raises(MeasureError, match="above the last"):
+        band_rms(frequency, np.full(frequency.size, S0), low=1e3)
+
+
+def test_band_rms_grid_off_its_limit_fails():
+    frequency = np.logspace(3, 7, 801)
+    with pytest.raises(MeasureError, match="ends at"):
+        band_rms(frequency, np.full(frequency.size, S0), low=1e3, high=1e8)
+
+
+def test_estimate_adds_its_parts_in_root_sum_of_squares():
+    kelvin = 300.0
+    capacitance = 2 * BOLTZMANN * kelvin / 0.3e-3 ** 2   # kT/C of 0.3 mV
+    parts = held_estimate(1e-15, 4e11, 1.0, capacitance, kelvin, 1.2e-3)
+    assert parts["gm"] == pytest.approx(0.4e-3)
+    assert parts["ktc"] == pytest.approx(0.3e-3)
+    assert parts["total"] == pytest.approx(1.3e-3)
+
+
+def test_estimate_with_a_negative_gain_fails():
+    with pytest.raises(MeasureError, match="wrong way round"):
+        held_estimate(1e-15, -4e11, 1.0, 1e-12, 300, 1e-4)
+    with pytest.raises(MeasureError, match="wrong way round"):
+        held_estimate(1e-15, 4e11, -0.9, 1e-12, 300, 1e-4)
+
+
+def estimate_files(tmp_path):
+    frequency = np.linspace(1e3, 1000 / WINDOW, 20001)
+    psd = np.full(frequency.size, S0)
+    current = write_waves(tmp_path / "current.txt", {"frequency": frequency, "onoise_spectrum": np.sqrt(psd)})
+    buffer_frequency = np.logspace(3, 10, 141)
+    buffer = write_waves(tmp_path / "buffer.txt", {"frequency": buffer_frequency,
+                                                   "onoise_spectrum": np.full(buffer_frequency.size, 1e-9)})
+    return current, buffer
+
+
+def estimate_arguments(current, buffer):
+    return [str(current), "--density", "onoise_spectrum", "--window", "30n", "--low", "1k", "--gain", "7e11",
+            "--hold-gain", "0.9", "--capacitance", "1p", "--kelvin", "300", "--buffer", str(buffer),
+            "--buffer-high", "10g", "--name", "held_noise_mv"]
+
+
+def test_estimate_command_prints_the_total(tmp_path, capsys):
+    current, buffer = estimate_files(tmp_path)
+    assert main(estimate_arguments(current, buffer)) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    gm = 7e11 * np.sqrt(S0 * WINDOW / 2)
+    ktc = 0.9 * np.sqrt(2 * BOLTZMANN * 300 / 1e-12)
+    buffer_rms = 1e-9 * np.sqrt(1e10 - 1e3)
+    assert float(printed["held_noise_mv"]) == pytest.approx(1e3 * np.sqrt(gm ** 2 + ktc ** 2 + buffer_rms ** 2), rel=1e-3)
+
+
+def test_estimate_command_without_its_buffer_file_fails(tmp_path, capsys):
+    current, buffer = estimate_files(tmp_path)
+    buffer.unlink()
+    assert main(estimate_arguments(current, buffer)) == 1
+    assert "no such file" in capsys.readouterr().err
+
+
+def test_estimate_command_with_a_garbled_sweep_fails(tmp_path, capsys):
+    current, buffer = estimate_files(tmp_path)
+    current.write_text(current.read_text().replace("onoise_spectrum", "inoise_spectrum"))
+    assert main(estimate_arguments(current, buffer)) == 1
+    assert "no column" in capsys.readouterr().err
