@@ -67,7 +67,6 @@ Cobn obn 0 1p
 
 * TEMPERATURE
 Bkelvin kelvin 0 v=temper+273.15
-Rkelvin kelvin 0 1k
 
 .control
 set num_threads=1

@@ -53,8 +53,8 @@ XM24 vcp vbn vss vss sg13_lv_nmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XM25 scp vptn vss vss sg13_lv_nmos w=15.5u l=2u ng=2 as=4.495p ad=2.2475p ps=32.16u pd=16.08u
 
 * VCMO
-* VDD less a PTAT drop across XR5: 0.695 V at ss, 0.710 V at tt and 0.737 V at ff. XM31 returns
-* most of the level shifter's current to cmref, so XR5 carries little but the PTAT current.
+* VDD less a PTAT drop across XR5: 0.695 V at ss, 0.710 V at tt and 0.737 V at ff. XM31 feeds
+* cmref about the current that XM26 draws from it, so XR5 carries little but the PTAT current.
 XR5 vdd cmref vss rppd w=1u l=112u
 XM26 gcm gcm cmref cmref sg13_lv_pmos w=10u l=0.3u as=2.9p ad=2.9p ps=20.58u pd=20.58u
 XM27 gcm vbn vss vss sg13_lv_nmos w=10u l=2u as=2.9p ad=2.9p ps=20.58u pd=20.58u
@@ -62,8 +62,8 @@ XM31 cmref vq vdd vdd sg13_lv_pmos w=9u l=0.5u as=2.61p ad=2.61p ps=18.58u pd=18
 * 5 um fingers as in XM12, which keeps the mirror ratio within 0.3% over the corners
 XM28 cmref vptn vss vss sg13_lv_nmos w=25u l=2u ng=5 as=4.35p ad=4.35p ps=31.74u pd=31.74u
 
-* Class-A follower at 230 uA (tt), near the density of XM26. Its standing current is what it can
-* source, and the reset switches draw that much from VCMO while they pull the top plates back up.
+* Class-A follower at 230 uA (tt), near the density of XM26. Its standing current is the most it
+* can source, and the top plates draw on it through their switches after the buffer pull-down.
 XM29 vss gcm vcmo vcmo sg13_lv_pmos w=440u l=0.3u ng=44 as=66.7p ad=63.8p ps=473.34u pd=452.76u
 XM30 vcmo vq vdd vdd sg13_lv_pmos w=360u l=0.5u ng=36 as=55.1p ad=52.2p ps=391.02u pd=370.44u
 XC1 vcmo vss cap_cmim w=26u l=26u
