@@ -157,8 +157,62 @@ Attempts, each at tt on a scratch copy of the reset deck with the blocks edited:
 
 Neither was kept. A fix needs a VCMO buffer that sources current as fast as it
 sinks it, with the stronger switches, and the carry from the window before
-removed. The row stays on the pending list with the figures of the design as it
-stands.
+removed.
+
+The VCMO follower was then made class A at 230 uA (tt), with its gate held by
+1.4 pF. In a transient of the bias block alone at tt, a 1 ns load of 200 uA
+moved VCMO by -61 and +48 mV (pulled and pushed), against -173 and +174 mV with
+the old follower. Further attempts, each a full reset run:
+
+- That buffer with the VCMO switches unchanged (signoff sim, the design as
+  committed): 0.35 mV on A and 2.43 mV on B at tt, -0.94 and 1.35 mV at ss, 0.61
+  and 2.94 mV at ff. Through 14 to 43 kohm the plates cannot return to VCMO in one
+  cycle, whatever drives it.
+- That buffer with the switches of the first attempt (scratch copy, tt): -1.12 mV
+  on A, 1.04 mV on B. The plates now open every window within 1.3 mV of VCMO, but
+  VCMO itself opens a window in the stream at 0.7061 to 0.7068 V against 0.7106 V
+  at rest, because the plates' return draws on it just before the window.
+- The same with four times the follower (920 uA) and 5.6 pF on its gate (scratch
+  copy, tt): -1.55 mV on A, 0.41 mV on B. VCMO now stays within 0.5 mV of its
+  rest value, and the plates open each window in the stream 2.3 mV above it.
+
+As a check of where the rest comes from, VCMO was replaced by an ideal 0.7106 V
+source in a scratch copy with the strong switches: A read -1.46 mV and B
+0.29 mV at tt. What is left on A is the carry from the window before.
+
+The strong switches cannot go into every pair as the cell stands. With them in
+the dump pair, the CMFB loop gain in the dump and equaliser states is 0.60 at tt
+and 0.35 at ff at 10 kHz (cmfb bench on a scratch copy), so the loop has no
+crossing and the phase-margin row cannot be shown. At ss it still crosses, with
+123 degrees. Pairs A and B need their own switch size, which the dump pair does
+not take.
+
+The row stays on the pending list with the figures of the design as it stands.
+
+VCMO over the corners
+---------------------
+
+VCMO was 0.665 V at ss, 0.710 V at tt and 0.770 V at ff. Its drop from VDD took
+the level shifter's current as well as the PTAT current, and the PTAT mirror
+drifted by 6% over the corners between its 5 um diode and 7.3 um fingers. Now
+XM31 returns the level shifter's current and the mirror uses 5 um fingers, so
+the drop is close to PTAT. An operating point of the bias block gave 0.695 V at
+ss, 0.710 V at tt and 0.737 V at ff. By arithmetic, a drop in proportion to
+absolute temperature that gives 0.695 V at ss gives 0.704 V at tt and 0.729 V at
+ff, so 0.70 V at ff would need a drop that grows faster than that. It was not
+pursued, because the lower VCMO at ff already costs the NMOS cascodes their
+margin (below).
+
+Moving VCMO costs margin elsewhere. In the reset run, the full-scale margins
+moved as follows:
+
+- ss: sinks from -39.9 to -28.4 mV, PMOS cascodes from -32.8 to -61.3 mV, loads
+  from 4.9 to 0.3 mV;
+- ff: NMOS cascodes from 26.7 to -6.0 mV, so at ff the NMOS cascode, not the
+  buffer, sets the floor of the capacitor node.
+
+The stream at tt gave full_scale_mv 301.8 mV against 301.9 mV before, and its
+memory rows moved by 0.02 mV or less.
 
 Power bench stopped in CI
 -------------------------
@@ -209,3 +263,71 @@ of 0.74 ns at tt brought the two figures to -0.62 and -0.58 mV at ss, with tt an
 unchanged within 0.1 mV.
 A pulse of about 1 ns at tt, which still leaves more than a nanosecond for the outputs to
 settle upward before the window opens, gave -0.13 and 0.19 mV at ss.
+
+Noise estimate
+--------------
+
+The noise bench first scaled the Gm cell's output current noise by 8.8e11 V/C, the held value
+per unit charge of the gain budget, and left out the pair's sampled kT/C and the buffer. A change
+of the pair, the hold or the buffer would not have moved the printed estimate (0.805 mV at tt).
+
+Fix: the bench takes every factor from runs in its own deck at the corner it runs:
+
+- a transient of a second slice with its own bias (squarer at rest, Gm cell, the three pairs and
+  one buffer with 1 pF loads), in which pair A integrates 20 fC of differential charge at the Gm
+  outputs and holds it, gives the held volts per coulomb and the held volts per volt across the
+  pair;
+- an AC run of a pair with its window closed gives the capacitance of a plate node;
+- a .noise run of a buffer alone, with both gates on one node, gives its own output noise from
+  1 kHz to 10 GHz.
+
+The estimate is the root sum of squares of three parts: the Gm current noise through the 30 ns
+window times the held gain, the sampled kT/C of the pair (sqrt(2kT/C) differential) times the
+hold gain, and the buffer's noise. Each corner of `signoff sim signoff/channel.toml noise`
+(schematic, estimates from .noise) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Held gain (V/C)
+     - Hold gain
+     - C a side (pF)
+     - Gm (mV)
+     - kT/C (mV)
+     - Buffer (mV)
+     - held_noise_mv
+   * - tt
+     - 7.03e11
+     - 0.883
+     - 1.11
+     - 0.643
+     - 0.076
+     - 0.111
+     - 0.657
+   * - ss
+     - 6.62e11
+     - 0.898
+     - 1.20
+     - 0.551
+     - 0.066
+     - 0.097
+     - 0.563
+   * - ff
+     - 7.56e11
+     - 0.872
+     - 1.01
+     - 0.741
+     - 0.086
+     - 0.123
+     - 0.756
+
+The held gain is 20% below the budget's figure. The plate node holds 1.11 pF at tt rather than
+1 pF, and about 11% of the charge stays on the Gm output node when the window opens (at tt the pair
+took 15.9 mV for 20 fC, an effective 1.26 pF a side).
+
+A first sweep of the buffer up to 100 GHz failed the measurement's check, with 1.8% of the noise
+above its end. Above a few GHz the models' induced gate noise and gate resistance dominate, and
+the spectrum falls only as about f^-1.4. The buffer's integral therefore stops at 10 GHz by
+definition, 50 times its corner with 1 pF (about 200 MHz at tt). No sampler at the output would
+see the band above it.
