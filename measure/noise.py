@@ -1,6 +1,10 @@
+import argparse
+import sys
+
 import numpy as np
 
 from . import MeasureError
+from .wrdata import read
 
 COVERAGE = 0.01   # largest share of the integral that the grid may leave unresolved
 
@@ -114,8 +118,6 @@ def held_estimate(integrator, gain, hold_gain, capacitance, kelvin, buffer):
 
 def _spectrum(paths, column):
     """One grid from one or more sweeps, with the density in V/sqrt(Hz) squared."""
-    from .wrdata import read
-
     frequency, psd = [], []
     for path in paths:
         waves = read(path, "frequency")
@@ -126,9 +128,7 @@ def _spectrum(paths, column):
 
 
 def main(argv=None):
-    import argparse
-    import sys
-
+    # cli imports this module, so its helpers can only be imported once both are loaded
     from .cli import figure_name, number, show
 
     parser = argparse.ArgumentParser(prog="python3 -m measure.noise",
