@@ -212,7 +212,9 @@ moved as follows:
   buffer, sets the floor of the capacitor node.
 
 The stream at tt gave full_scale_mv 301.8 mV against 301.9 mV before, and its
-memory rows moved by 0.02 mV or less.
+memory rows moved by 0.02 mV or less. The follower raises the bias block's supply
+current from 0.42 to 0.63 mA at tt, and the power bench read 3.20 mW at tt
+(channel 2.47 mW, logic 0.73 mW).
 
 Power bench stopped in CI
 -------------------------
