@@ -122,6 +122,40 @@ of about 0.15 V at tt), so their current follows their threshold almost as in we
 inversion, and the kit draws a length mismatch of 2 nm for each of the two instances at
 L 0.13 um. The next step is a deeper triode bias and more instances in the lower quad.
 
+We then split the offset with a DC mismatch run of the squarer, the Gm cell and the bias
+(16 to 24 samples at each corner, zero input and the test-mode input of 177 mV, scratch decks
+outside the project), with the mismatch switched off block by block through the kit's mm_ok
+parameter. The figures are three sigma at the held output, scaled by the DC full scale, so
+they read somewhat lower than the transient (77 mV in total at tt against the 92.5 mV of the
+offset bench):
+
+- the triode quad alone gives 62 mV, the follower quad 11 mV, the PMOS loads 10 mV and the
+  load resistors under 1 mV;
+- the Gm cell gives 22 mV at tt and 18 mV at ss, nearly all from its input pair.
+
+At the knee of the triode region the current error of a triode device is about
+2 dVt / Vov and its share of the squared signal about 2 g v^2 / Vov^2, where g is the
+follower's tracking gain, so the offset goes as Vov sigma(Vt) / (g v^2). With the gate swing
+fixed by the source, only the gate area or a lower overdrive can reduce it. We tried, in
+the same DC runs and in a 4 GHz transient of the squarer alone:
+
+- four instances of 3 um in place of two of 6 um: 70 mV, no change, so the length term is
+  small;
+- L 0.18 um at the same W/L, or L 0.16 um: 30 to 46 mV, but the quad goes deeper into
+  triode (Vds/Vdsat 0.47 to 0.55 against 0.62), the compression at 177 mV DC rises from
+  6.4% to 11 to 19%, the 4 GHz square-law error of the squarer alone from 7.5% to 10.5 to
+  13.9%, and the input node's 3 to 5 GHz droop from 0.58 dB to 1.25 dB (L 0.18 um);
+- twice the quad, loads and current at the same densities: 45 to 52 mV from the squarer,
+  no change of linearity, but 1.64 dB of input droop, which leaves no room under the
+  2 dB flatness row;
+- a chopper, swapping each pair of triode devices between their two followers every clock
+  cycle with 20 um NMOS switches between the triode drains and the follower sources: the
+  squarer's share falls to 15 mV (tt) and 13 mV (ss), but the switches load the follower
+  sources, the 4 GHz full scale of the squarer falls from 61.6 to 43.7 mV (64.7 mV at 1 GHz)
+  and its square-law error rises to 11%.
+
+None of these holds offset, linearity and flatness together, so the squarer is unchanged.
+
 First reading after a reset in mid-stream
 -----------------------------------------
 
