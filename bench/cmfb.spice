@@ -25,7 +25,7 @@ Csn inn 0 300f
 * The inductors close both paths at DC. The same test voltage goes into both sense gates, so only
 * the common-mode loop is excited. The reference gate is held at AC ground because the dump pair
 * also feeds the output common mode back into VCMO, and that path subtracts from the loop gain.
-Xgm inp inn gp gn vcmo_gm vr vbn vdd 0 vtn vbp vcp vcn cmp cmn gm_cell
+Xgm inp inn gp gn vcmo_gm vr vbn vdd 0 vtn vbp vcp vcn cmp cmn gd1 gd2 gm_cell
 Lbp gp cmp 1G
 Lbn gn cmn 1G
 Cbp cmp inj 1G

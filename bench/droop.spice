@@ -18,7 +18,7 @@ Venv env 0 pwl(0 0 {t0+2*tsym+tw} 0 {t0+2*tsym+tw+100p} {fs} {t0+5*tsym+tw} {fs}
 .control
 set num_threads=1
 option method=gear
-save outap outan outbp outbn wa wb
+save outap outan outbp outbn wa wb xch.swa xch.sra xch.swb xch.srb vdd
 tran 20p 200n
 
 * CLOSE TIMES
@@ -26,8 +26,17 @@ meas tran ta when v(wa)=0.6 fall=2
 meas tran tb when v(wb)=0.6 fall=2
 set wr_singlescale
 set wr_vecnames
-wrdata droop.txt outap outan outbp outbn wa wb
+wrdata droop.txt outap outan outbp outbn wa wb xch.swa xch.sra xch.swb xch.srb
 shell PYTHONPATH=$ROOT python3 -m measure droop droop.txt --p outap outbp --n outan outbn --close $&ta $&tb --name droop_mv --settle-name settle_mv
+
+* HOLD ON THE DRIVER OUTPUTS
+* from the window gate's fall at the end of the measured window to the reset gate's rise, the
+* shorter of the two pairs, with both gates crossing vdd/2
+let before_a = ta - 1e-9
+let before_b = tb - 1e-9
+meas tran supply find v(vdd) at=2n
+let half = supply/2
+shell PYTHONPATH=$ROOT python3 -m measure interval droop.txt --from xch.swa xch.swb --from-edge fall --to xch.sra xch.srb --to-edge rise --level $&half --after $&before_a --after $&before_b --smallest hold_ns
 .endc
 
 .include $ROOT/bench/include/margins.inc

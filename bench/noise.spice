@@ -13,7 +13,7 @@ Rsn rfn 0 100
 
 * CHAIN
 Xsq rfp rfn tp tn sqp sqn x vr vbn tst tstb vdd 0 squarer
-Xgm sqp sqn gp gn vcmo vr vbn vdd 0 vtn vbp vcp vcn gp gn gm_cell
+Xgm sqp sqn gp gn vcmo vr vbn vdd 0 vtn vbp vcp vcn gp gn gd1 gd2 gm_cell
 Xbias ibias vbn vtn vbp vcp vcn vr vcmo vdd 0 bias
 
 * CURRENT SENSE

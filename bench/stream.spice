@@ -16,9 +16,11 @@ Xpins ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 wl0 wl1 wl2 wl3 sl0 sl1 sl2 sl3 sl4 sl5 sl
 + pin_code wstart=0 wlen=12 slen=12 mode=0
 
 * BURSTS
-* symbol pairs (A, B): (0,0) (0,0) (fs,0) (small,fs) (0,small) (fs,0) (0,fs) (0,0) (small,0) (0,small)
+* symbol pairs (A, B): (0,0) (0,0) (fs,0) (small,fs) (0,small) (fs,0) (0,fs) (0,0) (small,0) (0,small) (0,fs)
 * Each small or zero reading after a full-scale one on its own output has a zero between, on the other
-* output, so the memory of the output and the carry from the window before are read apart.
+* output, so the memory of the output and the carry from the window before are read apart. The last
+* pair reads A's zero symbol right before a full-scale one on B, the head of the next symbol that a
+* late window would take (DR23); the symbols before it are zero on A and small on B.
 Venv env 0 pwl(0 0
 + {t0+4*tsym+tw} 0 {t0+4*tsym+tw+100p} {fs}
 + {t0+5*tsym+tw} {fs} {t0+5*tsym+tw+100p} 0
@@ -32,13 +34,15 @@ Venv env 0 pwl(0 0
 + {t0+14*tsym+tw} {fs} {t0+14*tsym+tw+100p} 0
 + {t0+16*tsym+tw} 0 {t0+16*tsym+tw+100p} {small}
 + {t0+17*tsym+tw} {small} {t0+17*tsym+tw+100p} 0
-+ {t0+19*tsym+tw} 0 {t0+19*tsym+tw+100p} {small})
++ {t0+19*tsym+tw} 0 {t0+19*tsym+tw+100p} {small}
++ {t0+20*tsym+tw} {small} {t0+20*tsym+tw+100p} 0
++ {t0+21*tsym+tw} 0 {t0+21*tsym+tw+100p} {fs})
 
 .control
 set num_threads=1
 option method=gear
 save outap outan outbp outbn wa wb xch.vr
-tran 20p 645n
+tran 20p 676n
 
 * CLOSE TIMES OF EVERY PAIR
 meas tran ta when v(wa)=0.6 fall=1
@@ -51,6 +55,7 @@ let a3 = ta + 3*p
 let a6 = ta + 6*p
 let a7 = ta + 7*p
 let a8 = ta + 8*p
+let a10 = ta + 10*p
 let b0 = tb
 let b1 = tb + p
 let b3 = tb + 3*p
@@ -80,6 +85,7 @@ shell PYTHONPATH=$ROOT python3 -m measure held stream.txt --p outap outbp --n ou
 shell PYTHONPATH=$ROOT python3 -m measure held stream.txt --p outap outbp --n outan outbn --close $&a6 --close $&b7 --zero $&a1 --zero $&b1 --name zero_after_full_mv
 shell PYTHONPATH=$ROOT python3 -m measure held stream.txt --p outap outbp --n outan outbn --close $&a7 --close $&b5 --zero $&a1 --zero $&b1 --name zero_after_other_full_mv
 shell PYTHONPATH=$ROOT python3 -m measure held stream.txt --p outap outbp --n outan outbn --close $&a0 --close $&b0 --zero $&a1 --zero $&b1 --name first_reading_mv
+shell PYTHONPATH=$ROOT python3 -m measure held stream.txt --p outap --n outan --close $&a10 --zero $&a1 --name zero_before_other_full_mv
 .endc
 
 .include $ROOT/bench/include/margins.inc

@@ -2,7 +2,8 @@
 
 * SIGNAL PATH
 Xsq rfp rfn tp tn sqp sqn x vr vbn tst tstb vdd vss squarer
-Xgm sqp sqn gp gn vcmo vr vbn vdd vss vtn vbp vcp vcn gp gn gm_cell
+* gd1 and gd2 are the Gm cell's NMOS cascode sources, brought out for the equaliser
+Xgm sqp sqn gp gn vcmo vr vbn vdd vss vtn vbp vcp vcn gp gn gd1 gd2 gm_cell
 
 * CAPACITOR PAIRS
 * the dump pair is always in reset and never holds; its hold side is tied to VCMO
@@ -16,6 +17,6 @@ Xbb hbp hbn outbp outbn pdb vbn vdd vss sf_buffer
 
 * BIAS AND DRIVERS
 Xbias ibias vbn vtn vbp vcp vcn vr vcmo vdd vss bias
-Xdrv wa wb ra rb test gp gn swa swab sha shab sra srab swb swbb shb shbb srb srbb
+Xdrv wa wb ra rb test gp gn sqp sqn gd1 gd2 swa swab sha shab sra srab swb swbb shb shbb srb srbb
 + swd swdb pda pdb tst tstb vdd vss switch_driver
 .ends channel

@@ -1,4 +1,4 @@
-.subckt gm_cell inp inn outp outn vcmo vr vbn vdd vss vtn vbp vcp vcn cmp cmn
+.subckt gm_cell inp inn outp outn vcmo vr vbn vdd vss vtn vbp vcp vcn cmp cmn d1 d2
 * Tie cmp and cmn to outp and outn at the top level. They are separate ports so that the stability
 * bench can break the common-mode loop there.
 

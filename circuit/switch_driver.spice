@@ -56,23 +56,14 @@ Xd7 d6 d7 vdd vss sd_slow
 Xn a d7 yb vdd vss sd_nand2
 .ends sd_edge_long
 
-* low for about 250 ps after a rising edge
-.subckt sd_pulse a yb vdd vss
-Xd1 a d1 vdd vss sd_slow
-Xd2 d1 d2 vdd vss sd_slow
-Xd3 d2 d3 vdd vss sd_inv
-Xn a d3 yb vdd vss sd_nand2
-.ends sd_pulse
-
 * ONE PAIR
-* window on about 0.7 ns late, after the equaliser pulse, and off early; hold open from the request
-* until the window is off
-.subckt sd_pair win rst w wb h hb r rb pd von vdd vss
-Xd1 win d1 vdd vss sd_slow
-Xd2 d1 d2 vdd vss sd_slow
-Xd3 d2 d3 vdd vss sd_slow
-Xd4 d3 d4 vdd vss sd_slow
-Xn win d4 wonb vdd vss sd_nand2
+* Every edge follows the sequencer's own edge by the same two gates, so each edge of W, H, R and the
+* pull-downs comes one latency L_d after its clock edge: a window integrates for WLEN cycles and the
+* hold keeps its full 2S - WLEN - 1 cycles. W opens only once the other pair's window has been shut
+* for the equalising gap (okn high), so only an abutting window gives up the gap, from its start.
+* H opens with the request and shuts once W is off. recn is low while W is on and for the gap after.
+.subckt sd_pair win rst okn w wb h hb r rb pd wonb recn vdd vss
+Xn win okn wonb vdd vss sd_nand2
 Xi1 wonb von vdd vss sd_inv4
 Xbw wonb w vdd vss sd_drv
 Xbwb von wb vdd vss sd_drv
@@ -86,6 +77,12 @@ Xir rst rstb vdd vss sd_inv
 Xbr rstb r vdd vss sd_drv
 Xir2 rst rb vdd vss sd_drv
 
+* RECENT WINDOW
+* von delayed by two slow inverters sets the equalising gap of about 200 ps
+Xg1 von g1 vdd vss sd_slow
+Xg2 g1 g2 vdd vss sd_slow
+Xgn von g2 recn vdd vss sd_nor2
+
 * PULL-DOWN PULSES
 * at the start of the hold and of the reset, so both buffer outputs settle upward; the reset pulse
 * is longer, because the reset must also clear the buffer gate through the hold switch at ss
@@ -94,28 +91,42 @@ Xre rst rpb vdd vss sd_edge_long
 Xpn hpb rpb pd vdd vss sd_nand2
 .ends sd_pair
 
-.subckt switch_driver wa wb ra rb test gp gn swa swab sha shab sra srab swb swbb shb shbb srb srbb
-+ swd swdb pda pdb tst tstb vdd vss
+.subckt switch_driver wa wb ra rb test gp gn sqp sqn d1 d2 swa swab sha shab sra srab swb swbb shb shbb
++ srb srbb swd swdb pda pdb tst tstb vdd vss
 
 * PAIRS A AND B
-Xa wa ra swa swab sha shab sra srab pda vona vdd vss sd_pair
-Xb wb rb swb swbb shb shbb srb srbb pdb vonb vdd vss sd_pair
+* each pair's window waits for the other's recent flag, passed through two inverters so that the
+* equaliser is off before the opening W turns on
+Xa wa ra okb swa swab sha shab sra srab pda wonba recna vdd vss sd_pair
+Xb wb rb oka swb swbb shb shbb srb srbb pdb wonbb recnb vdd vss sd_pair
+Xoa1 recna oa1 vdd vss sd_inv
+Xoa2 oa1 oka vdd vss sd_inv
+Xob1 recnb ob1 vdd vss sd_inv
+Xob2 ob1 okb vdd vss sd_inv
 
 * DUMP PAIR
-* on whenever neither window is, so the Gm cell always sees a pair
-Xnd vona vonb dnr vdd vss sd_nor2
-Xid dnr dnb vdd vss sd_inv4
-Xid2 dnb dn vdd vss sd_inv4
-Xbd dnb swd vdd vss sd_drv
-Xbdb dn swdb vdd vss sd_drv
+* on whenever neither window is, decoded from the window gates' own drive so that the Gm output
+* passes from a pair to the dump pair and back within a gate or two
+Xnd wonba wonbb dmpb vdd vss sd_nand2
+Xbd dmpb swd vdd vss sd_drv
+Xid dmpb dmp vdd vss sd_inv4
+Xbdb dmp swdb vdd vss sd_drv
 
-* EQUALISING SWITCH
-* a pulse of about 0.25 ns from the end of every window, finished before the next window switch closes,
-* so the charge left on the Gm outputs reaches neither pair
-Xe dn eqn vdd vss sd_pulse
-Xei eqn eq vdd vss sd_inv4
+* EQUALISING SWITCHES
+* on while the dump pair is selected within the gap after a window, so never across a closing or
+* an opening pair. They short the Gm outputs, the squarer outputs and the Gm cell's NMOS cascode
+* sources, the three nodes that still hold the closing symbol's share of the path.
+Xeo recna recnb anyrec vdd vss sd_nand2
+Xen dmp anyrec eqr vdd vss sd_nand2
+Xeb eqr eq vdd vss sd_drv
+Xei eqr eqi vdd vss sd_inv4
+Xebn eqi eqn vdd vss sd_drv
 XMeq gp eq gn vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=3.04p ps=24.7u pd=17.5u
 XMeqp gp eqn gn vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.08p ad=3.04p ps=24.7u pd=17.5u
+XMes sqp eq sqn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.04p ad=1.52p ps=12.35u pd=8.76u
+XMesp sqp eqn sqn vdd sg13_lv_pmos w=32u l=0.13u ng=4 as=8.16p ad=6.08p ps=49.4u pd=35u
+XMed d1 eq d2 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.04p ad=1.52p ps=12.35u pd=8.76u
+XMedp d1 eqn d2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * TEST SELECT
 Xt1 test tstb vdd vss sd_inv
@@ -124,4 +135,8 @@ Xt2 tstb tst vdd vss sd_inv
 * WIRE LOADS
 Xwgp gp vss cparasitic c=5f
 Xwgn gn vss cparasitic c=5f
+Xwsp sqp vss cparasitic c=5f
+Xwsn sqn vss cparasitic c=5f
+Xwdp d1 vss cparasitic c=5f
+Xwdn d2 vss cparasitic c=5f
 .ends switch_driver

@@ -6,6 +6,7 @@ from decimal import Decimal
 import numpy as np
 
 from . import MeasureError
+from .edges import interval
 from .hold import droop, held_value
 from .law import flatness_db, inl, inl_points, split_zero, square_law_error
 from .loop import phase_margin
@@ -113,6 +114,30 @@ def run_droop(args):
     show(args.name, 1e3 * largest(droops))
     if args.settle_name:
         show(args.settle_name, 1e3 * farthest(settles))
+
+
+def run_interval(args):
+    if len(args.start) != len(args.stop):
+        raise MeasureError("--from and --to need the same number of nodes")
+    count = len(args.start)
+    waves = read(args.file, "time")
+    afters = spread(args.after, count, "--after")
+    values = []
+    for start, stop, times in zip(args.start, args.stop, afters):
+        begin, end = waves.real(start, "v"), waves.real(stop, "v")
+        for after in times:
+            values.append(1e9 * interval(waves.scale, begin, args.from_edge, end, args.to_edge, args.level, after))
+
+    if args.smallest:
+        show(args.smallest, smallest(values))
+        return
+    if args.bare:
+        for value in values:
+            print(f"{value:.6f}")
+        return
+    names = spread(args.name, len(values), "--name")
+    for name, value in zip(names, values):
+        show(name, value)
 
 
 def run_square_law(args):
@@ -240,6 +265,23 @@ def parser():
     hold.add_argument("--name", required=True, type=figure_name)
     hold.add_argument("--settle-name", type=figure_name, help="name of the worst settling error in mV")
     hold.set_defaults(run=run_droop)
+
+    edges = commands.add_parser("interval", help="times in ns between edges of two signals")
+    edges.add_argument("file")
+    edges.add_argument("--from", dest="start", nargs="+", required=True, metavar="NODE",
+                       help="node whose edge starts each interval, one per signal pair")
+    edges.add_argument("--from-edge", choices=["rise", "fall"], required=True)
+    edges.add_argument("--to", dest="stop", nargs="+", required=True, metavar="NODE",
+                       help="node whose next edge ends it, one per signal pair")
+    edges.add_argument("--to-edge", choices=["rise", "fall"], required=True)
+    edges.add_argument("--level", type=number, required=True, help="crossing level in V")
+    edges.add_argument("--after", nargs="+", type=number, action="append", required=True, metavar="T",
+                       help="each interval starts at the first --from edge after T; once for all pairs or once per pair")
+    names = edges.add_mutually_exclusive_group(required=True)
+    names.add_argument("--name", nargs="+", type=figure_name, help="one name, or one per interval")
+    names.add_argument("--smallest", metavar="NAME", type=figure_name, help="print only the shortest interval")
+    names.add_argument("--bare", action="store_true", help="print the values alone, one a line")
+    edges.set_defaults(run=run_interval)
 
     law = commands.add_parser("square-law", help="worst square-law error in percent")
     law.add_argument("file", nargs="?")

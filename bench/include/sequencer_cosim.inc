@@ -19,14 +19,28 @@ asense [%vd(clk vss) %vd(rstn vss) %vd(ws0 vss) %vd(ws1 vss) %vd(ws2 vss) %vd(ws
 alogic [dm1 dm0 dsl7 dsl6 dsl5 dsl4 dsl3 dsl2 dsl1 dsl0 dwl3 dwl2 dwl1 dwl0
 + dws7 dws6 dws5 dws4 dws3 dws2 dws1 dws0 drstn dclk]
 + [dvb dva dtest drb dra dwb dwa] seq_logic
-.model seq_logic d_cosim simulation="ivlng" delay=1p
+.model seq_logic d_cosim simulation="ivlng" delay={tcq_start}
 + sim_args=["$ROOT/build/sequencer/sequencer_cosim.vvp"]
 
 * OUTPUT BRIDGES
-* Edges of 20 ps stand for a register driving the first inverter of a
-* switch driver. The 1 ns default would move every window edge by half a
-* nanosecond and blur the 200 ps gap between back-to-back windows.
+* The outputs come from sg13g2_dfrbpq_1, the flop that scripts/map_sequencer.tcl maps to, and
+* carry its clock-to-output delay and edge from the kit's Liberty at each corner, for a clock
+* slew of 0.0966 ns (an index point, a buffered clock) and 10 fF of load (a switch driver's
+* first gates and a wire):
+*   corner  Liberty               CLK->Q rise/fall  transition rise/fall (20-80%)
+*   tt      typ_1p20V_25C         220 / 214 ps      52 / 40 ps
+*   ss      slow_1p08V_125C       327 / 321 ps      80 / 66 ps
+*   ff      fast_1p32V_m40C       152 / 150 ps      34 / 28 ps
+* A deck gets only {vdd} and the temperature from signoff (the locked corners carry no
+* parameters), so the corner is picked here from vdd: 1.08 V is ss, 1.32 V is ff, else tt.
+* The bridge's ramp runs 0 to 100%, so a 20-80% transition t is a ramp of t/0.6, and the
+* logic's delay is the Liberty delay less half that ramp, averaged over the two edges, so
+* that each output crosses vdd/2 at the Liberty delay within 3 ps.
+.param tcq_corner={vdd < 1.14 ? 2 : (vdd > 1.26 ? 3 : 1)}
+.param tcq_start={tcq_corner == 2 ? 263e-12 : (tcq_corner == 3 ? 126e-12 : 179e-12)}
+.param tcq_rise={tcq_corner == 2 ? 133e-12 : (tcq_corner == 3 ? 56e-12 : 86e-12)}
+.param tcq_fall={tcq_corner == 2 ? 110e-12 : (tcq_corner == 3 ? 46e-12 : 67e-12)}
 adrive [dwa dwb dra drb dtest dva dvb]
 + [%vd(wa vss) %vd(wb vss) %vd(ra vss) %vd(rb vss) %vd(test vss) %vd(va vss) %vd(vb vss)] seq_drive
-.model seq_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
+.model seq_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={tcq_rise} t_fall={tcq_fall}
 .ends seq_cosim

@@ -20,6 +20,8 @@ The phase margin is 180 + angle(T) where |T| first falls through 1, with |T| and
 
 Held noise is G sqrt(integral S(f) (sin(pi f T)/(pi f))^2 df) for a one-sided spectrum S through an ideal T-second integrator. The integral fails when the grid misses more than 1% of it, below its first point, above its last, or in steps wider than 1/(4T). A `dec` sweep up to about 1/T joined with a `lin` sweep above it, in two files, meets this (dec 20 up to 100 MHz and lin in 20 MHz steps above it for T = 10 ns).
 
+An interval starts where the --from node first crosses the level on the given edge after the given time, and ends where the --to node next crosses it on its edge, both interpolated linearly between samples. It fails when either crossing is missing. The droop bench takes the hold from the window gate's fall to the reset gate's rise, and test_inl the integration time from the window gate's rise to its fall.
+
 Power is the average of -i(vdd) vdd over the given interval. ngspice gives the current into the source's positive node, so a negative average means the wrong current was given, and it fails.
 
 ## Subcommands
@@ -34,6 +36,7 @@ Power is the average of -i(vdd) vdd over the given interval. ngspice gives the c
 | phase-margin | smallest margin in degrees over files and columns, and its unity-gain frequency in MHz | `FILE.. --gain COLUMN..` or `--magnitude COLUMN.. --phase COLUMN.. [--degrees]`, `--name NAME [--frequency-name NAME]` |
 | power | supply power in mW, summed over the files | `FILE.. --current SOURCE.. --vdd NODE_OR_VOLTS.. --from T.. --to T..` |
 | noise | held rms noise in mV | `FILE.. --density COLUMN` (V/sqrt(Hz), as ngspice writes it) or `--psd COLUMN`, `--window T --gain G` |
+| interval | the time in ns from an edge of one node to the next edge of another (or the same), each after a given time, or only the shortest | `FILE --from NODE.. --from-edge rise\|fall --to NODE.. --to-edge rise\|fall --level V --after T.. --name NAME..` or `--smallest NAME` or `--bare` |
 | plot | a PNG of about 800 by 400 pixels against time in ns | `FILE --out PNG --signals a,b,a-b [--from T --to T]` |
 
 Several outputs are given as lists, `--p outap outbp --n outan outbn`. `--close` is then given once for all of them or once per output, and `--zero` likewise. A list of one entry serves every file or output. For example, the held value of output A one cycle after a window that closes at 102.5 ns is taken with
