@@ -52,6 +52,9 @@ Vwdb wdb 0 {(1-on_d)*vdd}
 * EQUALIZER ACROSS THE GM OUTPUTS
 XEQN gp eq gn 0 sg13_lv_nmos w=24u l=0.3u ng=4 as=5.22p ad=3.48p ps=37.74u pd=25.16u
 XEQP gp eqb gn vdd sg13_lv_pmos w=48u l=0.3u ng=8 as=8.7p ad=6.96p ps=58.9u pd=47.12u
+* and across the Gm cell's NMOS cascode sources, its ports gd1 and gd2, as the driver's equaliser has it
+XEQDN gd1 eq gd2 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=2.04p ad=1.52p ps=12.35u pd=8.76u
+XEQDP gd1 eqb gd2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Veq eq 0 {on_eq*vdd}
 Veqb eqb 0 {(1-on_eq)*vdd}
 

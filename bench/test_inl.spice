@@ -1,131 +1,94 @@
-* test_inl: test mode, DC inputs 0 to 177 mV in eight steps at windows of 3, 6, 9 and 12 cycles
+* test_inl: test mode, DC inputs 0 to 177 mV in five levels at windows of 3, 6, 9 and 12 cycles, SLEN 13
 .include $ROOT/circuit/channel.spice
 .include $ROOT/bench/include/sequencer_cosim.inc
 .include $ROOT/bench/include/pins.inc
 .include $ROOT/bench/include/fixture.inc
 
-* PINS: WSTART 0, SLEN 12, MODE 01; WLEN from the schedule below
+* PINS: WSTART 0, SLEN 13, MODE 01; WLEN from the schedule below
+* SLEN 13 is longer than the longest window, so no two windows abut and none gives up the
+* equalising gap: each window integrates for WLEN cycles (DR15), as the datasheet's test asks.
 Xpins ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 nc0 nc1 nc2 nc3 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 m0 m1 vdd 0
-+ pin_code wstart=0 wlen=12 slen=12 mode=1
++ pin_code wstart=0 wlen=12 slen=13 mode=1
 
-* WINDOW SCHEDULE
-* each level is held for five frames: one to settle, then one at each window length; a new WLEN
-* is set in mid-frame and taken at the next wrap
-Vwl0 dwl0 0 pwl(0 0
-+ 46.25n 0 46.29n {vdd}
-+ 106.25n {vdd} 106.29n 0
-+ 166.25n 0 166.29n {vdd}
-+ 226.25n {vdd} 226.29n 0
-+ 346.25n 0 346.29n {vdd}
-+ 406.25n {vdd} 406.29n 0
-+ 466.25n 0 466.29n {vdd}
-+ 526.25n {vdd} 526.29n 0
-+ 646.25n 0 646.29n {vdd}
-+ 706.25n {vdd} 706.29n 0
-+ 766.25n 0 766.29n {vdd}
-+ 826.25n {vdd} 826.29n 0
-+ 946.25n 0 946.29n {vdd}
-+ 1006.25n {vdd} 1006.29n 0
-+ 1066.25n 0 1066.29n {vdd}
-+ 1126.25n {vdd} 1126.29n 0
-+ 1246.25n 0 1246.29n {vdd}
-+ 1306.25n {vdd} 1306.29n 0
-+ 1366.25n 0 1366.29n {vdd}
-+ 1426.25n {vdd} 1426.29n 0
-+ 1546.25n 0 1546.29n {vdd}
-+ 1606.25n {vdd} 1606.29n 0
-+ 1666.25n 0 1666.29n {vdd}
-+ 1726.25n {vdd} 1726.29n 0
-+ 1846.25n 0 1846.29n {vdd}
-+ 1906.25n {vdd} 1906.29n 0
-+ 1966.25n 0 1966.29n {vdd}
-+ 2026.25n {vdd} 2026.29n 0
-+ 2146.25n 0 2146.29n {vdd}
-+ 2206.25n {vdd} 2206.29n 0
-+ 2266.25n 0 2266.29n {vdd}
-+ 2326.25n {vdd} 2326.29n 0)
+* SCHEDULE
+* A frame is 2S = 65 ns. The levels are 0, 88.5, 125.2, 153.3 and 177 mV, evenly spaced in input
+* squared. The input settles through Rb and Cc with a time constant of about 31 ns (tt), so each
+* level after the first waits 3, 2, 2 and 2 frames before its four measured frames, at WLEN 3, 6, 9
+* and 12 in that order, the smallest held values first. Level 0 needs no settling and starts in
+* the first frame. A new WLEN is set 40 ns into the frame before the one that uses it, and taken
+* at the next wrap; a new level is set 1 ns before the first frame that settles it, after the
+* last window of the level before has closed.
+Vwl0 dwl0 0 pwl(0 {vdd}
++ 56.25n {vdd} 56.29n 0
++ 121.25n 0 121.29n {vdd}
++ 186.25n {vdd} 186.29n 0
++ 446.25n 0 446.29n {vdd}
++ 511.25n {vdd} 511.29n 0
++ 576.25n 0 576.29n {vdd}
++ 641.25n {vdd} 641.29n 0
++ 836.25n 0 836.29n {vdd}
++ 901.25n {vdd} 901.29n 0
++ 966.25n 0 966.29n {vdd}
++ 1031.25n {vdd} 1031.29n 0
++ 1226.25n 0 1226.29n {vdd}
++ 1291.25n {vdd} 1291.29n 0
++ 1356.25n 0 1356.29n {vdd}
++ 1421.25n {vdd} 1421.29n 0
++ 1616.25n 0 1616.29n {vdd}
++ 1681.25n {vdd} 1681.29n 0
++ 1746.25n 0 1746.29n {vdd}
++ 1811.25n {vdd} 1811.29n 0)
 Rwl0 dwl0 wl0 1k
-Vwl1 dwl1 0 pwl(0 0
-+ 46.25n 0 46.29n {vdd}
-+ 166.25n {vdd} 166.29n 0
-+ 346.25n 0 346.29n {vdd}
-+ 466.25n {vdd} 466.29n 0
-+ 646.25n 0 646.29n {vdd}
-+ 766.25n {vdd} 766.29n 0
-+ 946.25n 0 946.29n {vdd}
-+ 1066.25n {vdd} 1066.29n 0
-+ 1246.25n 0 1246.29n {vdd}
-+ 1366.25n {vdd} 1366.29n 0
-+ 1546.25n 0 1546.29n {vdd}
-+ 1666.25n {vdd} 1666.29n 0
-+ 1846.25n 0 1846.29n {vdd}
-+ 1966.25n {vdd} 1966.29n 0
-+ 2146.25n 0 2146.29n {vdd}
-+ 2266.25n {vdd} 2266.29n 0)
+Vwl1 dwl1 0 pwl(0 {vdd}
++ 121.25n {vdd} 121.29n 0
++ 446.25n 0 446.29n {vdd}
++ 576.25n {vdd} 576.29n 0
++ 836.25n 0 836.29n {vdd}
++ 966.25n {vdd} 966.29n 0
++ 1226.25n 0 1226.29n {vdd}
++ 1356.25n {vdd} 1356.29n 0
++ 1616.25n 0 1616.29n {vdd}
++ 1746.25n {vdd} 1746.29n 0)
 Rwl1 dwl1 wl1 1k
-Vwl2 dwl2 0 pwl(0 {1*vdd}
-+ 46.25n {vdd} 46.29n 0
-+ 106.25n 0 106.29n {vdd}
-+ 166.25n {vdd} 166.29n 0
-+ 226.25n 0 226.29n {vdd}
-+ 346.25n {vdd} 346.29n 0
-+ 406.25n 0 406.29n {vdd}
-+ 466.25n {vdd} 466.29n 0
-+ 526.25n 0 526.29n {vdd}
-+ 646.25n {vdd} 646.29n 0
-+ 706.25n 0 706.29n {vdd}
-+ 766.25n {vdd} 766.29n 0
-+ 826.25n 0 826.29n {vdd}
-+ 946.25n {vdd} 946.29n 0
-+ 1006.25n 0 1006.29n {vdd}
-+ 1066.25n {vdd} 1066.29n 0
-+ 1126.25n 0 1126.29n {vdd}
-+ 1246.25n {vdd} 1246.29n 0
-+ 1306.25n 0 1306.29n {vdd}
-+ 1366.25n {vdd} 1366.29n 0
-+ 1426.25n 0 1426.29n {vdd}
-+ 1546.25n {vdd} 1546.29n 0
-+ 1606.25n 0 1606.29n {vdd}
-+ 1666.25n {vdd} 1666.29n 0
-+ 1726.25n 0 1726.29n {vdd}
-+ 1846.25n {vdd} 1846.29n 0
-+ 1906.25n 0 1906.29n {vdd}
-+ 1966.25n {vdd} 1966.29n 0
-+ 2026.25n 0 2026.29n {vdd}
-+ 2146.25n {vdd} 2146.29n 0
-+ 2206.25n 0 2206.29n {vdd}
-+ 2266.25n {vdd} 2266.29n 0
-+ 2326.25n 0 2326.29n {vdd})
+Vwl2 dwl2 0 pwl(0 0
++ 56.25n 0 56.29n {vdd}
++ 121.25n {vdd} 121.29n 0
++ 186.25n 0 186.29n {vdd}
++ 446.25n {vdd} 446.29n 0
++ 511.25n 0 511.29n {vdd}
++ 576.25n {vdd} 576.29n 0
++ 641.25n 0 641.29n {vdd}
++ 836.25n {vdd} 836.29n 0
++ 901.25n 0 901.29n {vdd}
++ 966.25n {vdd} 966.29n 0
++ 1031.25n 0 1031.29n {vdd}
++ 1226.25n {vdd} 1226.29n 0
++ 1291.25n 0 1291.29n {vdd}
++ 1356.25n {vdd} 1356.29n 0
++ 1421.25n 0 1421.29n {vdd}
++ 1616.25n {vdd} 1616.29n 0
++ 1681.25n 0 1681.29n {vdd}
++ 1746.25n {vdd} 1746.29n 0
++ 1811.25n 0 1811.29n {vdd})
 Rwl2 dwl2 wl2 1k
-Vwl3 dwl3 0 pwl(0 {1*vdd}
-+ 46.25n {vdd} 46.29n 0
-+ 166.25n 0 166.29n {vdd}
-+ 346.25n {vdd} 346.29n 0
-+ 466.25n 0 466.29n {vdd}
-+ 646.25n {vdd} 646.29n 0
-+ 766.25n 0 766.29n {vdd}
-+ 946.25n {vdd} 946.29n 0
-+ 1066.25n 0 1066.29n {vdd}
-+ 1246.25n {vdd} 1246.29n 0
-+ 1366.25n 0 1366.29n {vdd}
-+ 1546.25n {vdd} 1546.29n 0
-+ 1666.25n 0 1666.29n {vdd}
-+ 1846.25n {vdd} 1846.29n 0
-+ 1966.25n 0 1966.29n {vdd}
-+ 2146.25n {vdd} 2146.29n 0
-+ 2266.25n 0 2266.29n {vdd})
+Vwl3 dwl3 0 pwl(0 0
++ 121.25n 0 121.29n {vdd}
++ 446.25n {vdd} 446.29n 0
++ 576.25n 0 576.29n {vdd}
++ 836.25n {vdd} 836.29n 0
++ 966.25n 0 966.29n {vdd}
++ 1226.25n {vdd} 1226.29n 0
++ 1356.25n 0 1356.29n {vdd}
++ 1616.25n {vdd} 1616.29n 0
++ 1746.25n 0 1746.29n {vdd})
 Rwl3 dwl3 wl3 1k
 
-* LEVEL SCHEDULE
-* differential DC input, stepped 1 ns into the settling frame of each level
+* LEVELS
 Vdin din 0 pwl(0 0
-+ 317.25n 0.0 317.35n 0.02529
-+ 617.25n 0.02529 617.35n 0.05057
-+ 917.25n 0.05057 917.35n 0.07586
-+ 1217.25n 0.07586 1217.35n 0.10114
-+ 1517.25n 0.10114 1517.35n 0.12643
-+ 1817.25n 0.12643 1817.35n 0.15171
-+ 2117.25n 0.15171 2117.35n 0.177)
++ 275.25n 0.0 275.35n 0.0885
++ 730.25n 0.0885 730.35n 0.1252
++ 1120.25n 0.1252 1120.35n 0.1533
++ 1510.25n 0.1533 1510.35n 0.177)
 
 * TESTER
 * the meter reads X at TP with TP and TN open, then TP and TN are driven at that reading plus and minus half the input
@@ -149,28 +112,38 @@ Rsn rfn 0 100
 .control
 set num_threads=1
 option method=gear
-save outap outan outbp outbn wa wb tp held
-tran 100p 2445n
+save outap outan outbp outbn wa wb xch.swa xch.swb tp held vdd
+tran 250p 1928n
 
 * CLOSE TIMES OF THE MEASURED FRAMES
-* frame 5L + 1 + j of level L runs at the window length 3(j + 1); frame 0 runs at 12
+* the first window (frame 0, WLEN 3) gives A's grid; frame f closes A's window at
+* 65 ns f + 2.5 ns WLEN after the grid's start, and B's 32.5 ns after A's
 meas tran ta0 when v(wa)=0.6 fall=1
-let k = vector(32)
-let level = floor(k/4)
-let j = k - 4*level
-let wlen = 3*(j+1)
-let frame = 5*level + 1 + j
-let ta = ta0 + 60e-9*frame + (wlen-12)*2.5e-9
-let tb = ta + 30e-9
-let vin = 0.177*level/7
+let start = ta0 - 7.5e-9
+compose frame values 0 1 2 3 7 8 9 10 13 14 15 16 19 20 21 22 25 26 27 28
+compose wlen values 3 6 9 12 3 6 9 12 3 6 9 12 3 6 9 12 3 6 9 12
+compose vin values 0.0 0.0 0.0 0.0 0.0885 0.0885 0.0885 0.0885 0.1252 0.1252 0.1252 0.1252 0.1533 0.1533 0.1533 0.1533 0.177 0.177 0.177 0.177
+let ta = start + 65.0e-9*frame + wlen*2.5e-9
+let tb = ta + 32.5e-9
 let twin = wlen*2.5e-9
 meas tran x_read find v(held) at=20n
 let x_read_mv = x_read*1000
 echo "x_read_mv = $&x_read_mv"
 set wr_singlescale
 set wr_vecnames
-wrdata test_inl.txt outap outan outbp outbn wa wb
+wrdata test_inl.txt outap outan outbp outbn wa wb xch.swa xch.swb vdd
 shell PYTHONPATH=$ROOT python3 -m measure inl test_inl.txt --p outap outbp --n outan outbn --close $&ta --close $&tb --input $&vin --window $&twin --name inl_mv
+
+* INTEGRATION TIME OF EACH WINDOW LENGTH
+* from the rise to the fall of the window switch's NMOS gate through vdd/2, on A in the frames
+* of the last level, where the gates see the largest swing on the Gm output
+meas tran supply find v(vdd) at=2n
+let half = supply/2
+let open3 = start + 65.0e-9*25 - 1e-9
+let open6 = start + 65.0e-9*26 - 1e-9
+let open9 = start + 65.0e-9*27 - 1e-9
+let open12 = start + 65.0e-9*28 - 1e-9
+shell PYTHONPATH=$ROOT python3 -m measure interval test_inl.txt --from xch.swa --from-edge rise --to xch.swa --to-edge fall --level $&half --after $&open3 $&open6 $&open9 $&open12 --name window_3_ns window_6_ns window_9_ns window_12_ns
 .endc
 
 .include $ROOT/bench/include/margins.inc

@@ -29,6 +29,15 @@ XMp1 y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 XMp2 y b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends sd_nand2
 
+.subckt sd_nand3 a b c y vdd vss
+XMn1 y a m1 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMn2 m1 b m2 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMn3 m2 c vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMp1 y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMp2 y b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMp3 y c vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends sd_nand3
+
 .subckt sd_nor2 a b y vdd vss
 XMn1 y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMn2 y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -78,10 +87,20 @@ Xbr rstb r vdd vss sd_drv
 Xir2 rst rb vdd vss sd_drv
 
 * RECENT WINDOW
-* von delayed by two slow inverters sets the equalising gap of about 200 ps
-Xg1 von g1 vdd vss sd_slow
-Xg2 g1 g2 vdd vss sd_slow
-Xgn von g2 recn vdd vss sd_nor2
+* von delayed by four small and four slow inverters sets the equalising gap between abutting
+* windows: about 1.0 ns at tt, 1.4 ns at ss and 0.86 ns at ff from the closing W to the opening
+* one. The PMOS cascode sources of the Gm cell, which the equaliser cannot reach, keep a share of
+* the closing symbol with a time constant of about 0.45 ns, and the CMFB's sense followers one of
+* about 0.15 ns; the gap lets both run out into the dump pair before the next window opens.
+Xg1 von g1 vdd vss sd_inv
+Xg2 g1 g2 vdd vss sd_inv
+Xg3 g2 g3 vdd vss sd_inv
+Xg4 g3 g4x vdd vss sd_inv
+Xg5 g4x g5 vdd vss sd_slow
+Xg6 g5 g6 vdd vss sd_slow
+Xg7 g6 g7 vdd vss sd_slow
+Xg8 g7 g4 vdd vss sd_slow
+Xgn von g4 recn vdd vss sd_nor2
 
 * PULL-DOWN PULSES
 * at the start of the hold and of the reset, so both buffer outputs settle upward; the reset pulse
@@ -116,8 +135,9 @@ Xbdb dmp swdb vdd vss sd_drv
 * on while the dump pair is selected within the gap after a window, so never across a closing or
 * an opening pair. They short the Gm outputs, the squarer outputs and the Gm cell's NMOS cascode
 * sources, the three nodes that still hold the closing symbol's share of the path.
+* decoded from the window gates' drive, so that it closes a gate or two after the closing W opens
 Xeo recna recnb anyrec vdd vss sd_nand2
-Xen dmp anyrec eqr vdd vss sd_nand2
+Xen wonba wonbb anyrec eqr vdd vss sd_nand3
 Xeb eqr eq vdd vss sd_drv
 Xei eqr eqi vdd vss sd_inv4
 Xebn eqi eqn vdd vss sd_drv
