@@ -29,6 +29,22 @@ XMp1 y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 XMp2 y b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends sd_nand2
 
+* window gate: the first of the two stages between the sequencer and a window switch
+.subckt sd_nand2x a b y vdd vss
+XMn1 y a m vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMn2 m b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMp1 y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMp2 y b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.ends sd_nand2x
+
+* hold gate: H shuts once W is off, so the hold starts within a few stages of the window's end
+.subckt sd_nor2x a b y vdd vss
+XMn1 y a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMn2 y b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMp1 m a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMp2 y b m vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+.ends sd_nor2x
+
 .subckt sd_nand3 a b c y vdd vss
 XMn1 y a m1 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMn2 m1 b m2 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -71,18 +87,23 @@ Xn a d7 yb vdd vss sd_nand2
 * hold keeps its full 2S - WLEN - 1 cycles. W opens only once the other pair's window has been shut
 * for the equalising gap (okn high), so only an abutting window gives up the gap, from its start.
 * H opens with the request and shuts once W is off. recn is low while W is on and for the gap after.
-.subckt sd_pair win rst okn w wb h hb r rb pd wonb recn vdd vss
-Xn win okn wonb vdd vss sd_nand2
+.subckt sd_pair win rst okn w wb h hb r rb pd wonbd recn vdd vss
+* wonb drives only the window gate and von, so that W follows the request within two stages; a
+* small copy, wonbd, decodes the dump pair and the equaliser, so that both take the Gm output a
+* stage after W lets it go and let it go a stage after W takes it
+Xn win okn wonb vdd vss sd_nand2x
+Xnd win okn wonbd vdd vss sd_nand2
 Xi1 wonb von vdd vss sd_inv4
 Xbw wonb w vdd vss sd_drv
 Xbwb von wb vdd vss sd_drv
 
-Xnh win von hon vdd vss sd_nor2
-Xih hon honb vdd vss sd_inv
+Xnh win von hon vdd vss sd_nor2x
+Xih hon honb vdd vss sd_inv4
 Xbh honb h vdd vss sd_drv
 Xbhb hon hb vdd vss sd_drv
 
-Xir rst rstb vdd vss sd_inv
+* the reset's first stage is as strong as the window's, so R follows its request as W does
+Xir rst rstb vdd vss sd_inv4
 Xbr rstb r vdd vss sd_drv
 Xir2 rst rb vdd vss sd_drv
 
@@ -114,30 +135,35 @@ Xpn hpb rpb pd vdd vss sd_nand2
 + srb srbb swd swdb pda pdb tst tstb vdd vss
 
 * PAIRS A AND B
-* each pair's window waits for the other's recent flag, passed through two inverters so that the
+* each pair's window waits for the other's recent flag, passed through four inverters so that the
 * equaliser is off before the opening W turns on
-Xa wa ra okb swa swab sha shab sra srab pda wonba recna vdd vss sd_pair
-Xb wb rb oka swb swbb shb shbb srb srbb pdb wonbb recnb vdd vss sd_pair
+Xa wa ra okb swa swab sha shab sra srab pda wonbda recna vdd vss sd_pair
+Xb wb rb oka swb swbb shb shbb srb srbb pdb wonbdb recnb vdd vss sd_pair
 Xoa1 recna oa1 vdd vss sd_inv
-Xoa2 oa1 oka vdd vss sd_inv
+Xoa2 oa1 oa2 vdd vss sd_inv
+Xoa3 oa2 oa3 vdd vss sd_inv
+Xoa4 oa3 oka vdd vss sd_inv
 Xob1 recnb ob1 vdd vss sd_inv
-Xob2 ob1 okb vdd vss sd_inv
+Xob2 ob1 ob2 vdd vss sd_inv
+Xob3 ob2 ob3 vdd vss sd_inv
+Xob4 ob3 okb vdd vss sd_inv
 
 * DUMP PAIR
-* on whenever neither window is, decoded from the window gates' own drive so that the Gm output
-* passes from a pair to the dump pair and back within a gate or two
-Xnd wonba wonbb dmpb vdd vss sd_nand2
-Xbd dmpb swd vdd vss sd_drv
+* on whenever neither window is
+Xnd wonbda wonbdb dmpb vdd vss sd_nand2
 Xid dmpb dmp vdd vss sd_inv4
+Xbd dmpb swd vdd vss sd_drv
 Xbdb dmp swdb vdd vss sd_drv
 
 * EQUALISING SWITCHES
-* on while the dump pair is selected within the gap after a window, so never across a closing or
-* an opening pair. They short the Gm outputs, the squarer outputs and the Gm cell's NMOS cascode
-* sources, the three nodes that still hold the closing symbol's share of the path.
-* decoded from the window gates' drive, so that it closes a gate or two after the closing W opens
+* on from the closing W's turn-off until the opening W's turn-on, so never across a closing or an
+* opening pair: both windows off (wonbd) and a window closed within the gap (anyrec). They short the
+* Gm outputs, the squarer outputs and the Gm cell's NMOS cascode sources, the three nodes that
+* still hold the closing symbol's share of the path. The squarer outputs sit near VR, where the
+* NMOS has little drive, so their gate is mostly PMOS; the cascode sources sit near 0.36 V, where
+* the NMOS does the work.
 Xeo recna recnb anyrec vdd vss sd_nand2
-Xen wonba wonbb anyrec eqr vdd vss sd_nand3
+Xen wonbda wonbdb anyrec eqr vdd vss sd_nand3
 Xeb eqr eq vdd vss sd_drv
 Xei eqr eqi vdd vss sd_inv4
 Xebn eqi eqn vdd vss sd_drv

@@ -24,23 +24,31 @@ alogic [dm1 dm0 dsl7 dsl6 dsl5 dsl4 dsl3 dsl2 dsl1 dsl0 dwl3 dwl2 dwl1 dwl0
 
 * OUTPUT BRIDGES
 * The outputs come from sg13g2_dfrbpq_1, the flop that scripts/map_sequencer.tcl maps to, and
-* carry its clock-to-output delay and edge from the kit's Liberty at each corner, for a clock
-* slew of 0.0966 ns (an index point, a buffered clock) and 10 fF of load (a switch driver's
-* first gates and a wire):
-*   corner  Liberty               CLK->Q rise/fall  transition rise/fall (20-80%)
-*   tt      typ_1p20V_25C         220 / 214 ps      52 / 40 ps
-*   ss      slow_1p08V_125C       327 / 321 ps      80 / 66 ps
-*   ff      fast_1p32V_m40C       152 / 150 ps      34 / 28 ps
+* carry its clock-to-output delay and edges from the kit's Liberty at each corner, for a clock
+* slew of 0.0966 ns (an index point, a buffered clock) and the load of what each output drives:
+* the switch driver's window input (30 fF) and reset input (34 fF), measured by .ac at tt, with
+* a few fF of wire, taken as 37 fF for both, and 10 fF for the test and valid outputs. In the
+* Liberty tables the load moves the start of an edge by under 6 ps and shows as a slower edge, so
+* the logic's delay is the mean start (the Liberty delay less half the edge) and each bridge
+* ramps over the Liberty 20-80% transition divided by 0.6. The window and reset outputs then
+* cross vdd/2 within 8 ps of the Liberty delay, and the test and valid outputs within 14 ps:
+*   corner  Liberty               load    CLK->Q rise/fall  transition rise/fall
+*   tt      typ_1p20V_25C         37 fF   298 / 277 ps      158 / 119 ps
+*                                 10 fF   220 / 214 ps       52 /  40 ps
+*   ss      slow_1p08V_125C       37 fF   447 / 425 ps      243 / 198 ps
+*                                 10 fF   327 / 321 ps       80 /  66 ps
+*   ff      fast_1p32V_m40C       37 fF   202 / 192 ps      101 /  82 ps
+*                                 10 fF   152 / 150 ps       34 /  28 ps
 * A deck gets only {vdd} and the temperature from signoff (the locked corners carry no
 * parameters), so the corner is picked here from vdd: 1.08 V is ss, 1.32 V is ff, else tt.
-* The bridge's ramp runs 0 to 100%, so a 20-80% transition t is a ramp of t/0.6, and the
-* logic's delay is the Liberty delay less half that ramp, averaged over the two edges, so
-* that each output crosses vdd/2 at the Liberty delay within 3 ps.
 .param tcq_corner={vdd < 1.14 ? 2 : (vdd > 1.26 ? 3 : 1)}
-.param tcq_start={tcq_corner == 2 ? 263e-12 : (tcq_corner == 3 ? 126e-12 : 179e-12)}
-.param tcq_rise={tcq_corner == 2 ? 133e-12 : (tcq_corner == 3 ? 56e-12 : 86e-12)}
-.param tcq_fall={tcq_corner == 2 ? 110e-12 : (tcq_corner == 3 ? 46e-12 : 67e-12)}
-adrive [dwa dwb dra drb dtest dva dvb]
-+ [%vd(wa vss) %vd(wb vss) %vd(ra vss) %vd(rb vss) %vd(test vss) %vd(va vss) %vd(vb vss)] seq_drive
-.model seq_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={tcq_rise} t_fall={tcq_fall}
+.param tcq_start={tcq_corner == 2 ? 252e-12 : (tcq_corner == 3 ? 121e-12 : 172e-12)}
+.param tcq_d_rise={tcq_corner == 2 ? 406e-12 : (tcq_corner == 3 ? 169e-12 : 263e-12)}
+.param tcq_d_fall={tcq_corner == 2 ? 330e-12 : (tcq_corner == 3 ? 136e-12 : 199e-12)}
+.param tcq_o_rise={tcq_corner == 2 ? 133e-12 : (tcq_corner == 3 ? 56e-12 : 86e-12)}
+.param tcq_o_fall={tcq_corner == 2 ? 110e-12 : (tcq_corner == 3 ? 46e-12 : 67e-12)}
+adrived [dwa dwb dra drb] [%vd(wa vss) %vd(wb vss) %vd(ra vss) %vd(rb vss)] seq_drive_d
+adriveo [dtest dva dvb] [%vd(test vss) %vd(va vss) %vd(vb vss)] seq_drive_o
+.model seq_drive_d dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={tcq_d_rise} t_fall={tcq_d_fall}
+.model seq_drive_o dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={tcq_o_rise} t_fall={tcq_o_fall}
 .ends seq_cosim
