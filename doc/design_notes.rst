@@ -209,3 +209,212 @@ of 0.74 ns at tt brought the two figures to -0.62 and -0.58 mV at ss, with tt an
 unchanged within 0.1 mV.
 A pulse of about 1 ns at tt, which still leaves more than a nanosecond for the outputs to
 settle upward before the window opens, gave -0.13 and 0.19 mV at ss.
+
+Window timing (DR15, DR20, DR23)
+--------------------------------
+
+The first drivers opened W about 0.7 ns after its clock edge and shut it a gate after the edge,
+while R, H and the pull-downs followed their edges at once, so every window lost about 0.6 ns and
+the hold kept its length only by accident. Each edge of a pair now comes two stages after the
+sequencer's own edge: the window request through a 4 um NAND into the gate driver, the reset
+request through a 4x inverter into its driver. The window NAND drives nothing but the window gate
+and the inverter that makes its complement, and a small copy of it decodes the dump pair and the
+equaliser. W opens only once the other pair's window has been shut for the equalising gap, so a
+window gives up the gap only when it abuts the one before (WLEN = S).
+
+The cosimulated sequencer's outputs now carry the delay of sg13g2_dfrbpq_1, the flop that
+scripts/map_sequencer.tcl maps to, from the kit's Liberty (typ_1p20V_25C at tt,
+slow_1p08V_125C at ss, fast_1p32V_m40C at ff), for a clock slew of 0.0966 ns and the load that the
+driver's inputs present: 30 fF on each window input and 34 fF on each reset input (.ac at tt), with
+a few fF of wire, taken as 37 fF. The flop's CLK->Q at that load is 298/277 ps (rise/fall) at tt,
+447/425 ps at ss and 202/192 ps at ff, with 20-80% edges of 158/119, 243/198 and 101/82 ps. In the
+tables the load moves the start of an edge by under 6 ps and shows as a slower edge, so the logic
+gets the mean start as its delay and each output bridge ramps over the Liberty edge. The deck picks
+the corner from vdd (1.08 V ss, 1.32 V ff, else tt), because signoff gives a deck only {vdd} and
+the temperature. A first version took the flop's delay at 10 fF (220/214 ps at tt); the driver's
+inputs were then measured at three times that.
+
+Measured on the schematics (clock edge through vdd/2 to each gate through vdd/2; probe deck, a
+copy of the stream with the path's nodes saved, and the benches named):
+
+  =====  =======  =====  =====  =====  =======  =======  ========  ==============  ==========  ========
+  corner  request  W off  R off  R on   H opens  H shuts  dump on   equaliser       opening W   dump off
+  =====  =======  =====  =====  =====  =======  =======  ========  ==============  ==========  ========
+  tt     315      398    382    413    499      580      478       497 to 1430     1491        1595
+  ss     463      624    597    655    764      910      756       779 to 1982     2094        2253
+  ff     212      272    263    279    337      400      328       344 to 1133     1171        1247
+  =====  =======  =====  =====  =====  =======  =======  ========  ==============  ==========  ========
+
+(ps after the clock edge at an abutting change, WLEN = S = 12; "request" is the sequencer's output
+through vdd/2, "opening W" the abutting window's, after the gap; R on is B's reset edge 27.5 ns
+later.) L_d, the window's turn-off, is 0.40 ns at tt, 0.62 ns at ss and 0.27 ns at ff; R follows
+its edge within 31 ps of W. The gap from the closing W to the opening one is 1.09, 1.47 and 0.90 ns.
+The dump pair lets go of the Gm output 104, 159 and 76 ps after the opening W takes it. At SLEN 13,
+where no window abuts another, test_inl measures every window within 28 ps of WLEN cycles (below).
+
+Arrival of a symbol's squared current at the Gm output: a scratch deck of the squarer, the Gm cell
+and the bias, with the Gm outputs held at VCMO by ideal sources, and a 250 mV, 4 GHz burst that
+starts at a clock edge with the benches' 100 ps envelope edge (tw = 0). The squared current reaches
+2%, 10% and 50% of its final value at 446, 473 and 651 ps (tt), 439, 464 and 631 ps (ss) and 441,
+468 and 649 ps (ff). L_d is earlier than the 2% point at tt and ff; at ss the flop alone takes
+0.43 ns and L_d is 0.62 ns, at the 50% point: with the brief's Liberty corner (slow, 1.08 V, 125 C) the flop
+alone crosses vdd/2 at 0.46 ns, while the analog ss corner is at -40 C, where the squarer and Gm
+cell are no slower than at tt. L_d therefore misses this rule at ss.
+
+That is not the whole arrival. The Gm output answers the squarer's step first with the opposite
+sign: from about 75 ps after the edge, the gate-drain capacitance of the 240 um input pair couples
+the rising squarer output onto the NMOS cascode source under it (d1 rises by 6 mV at 0.2 ns before
+the signal current pulls it down by 12 mV), and the cascode passes that charge to the output.
+Integrated from the edge, the Gm output's current reaches -25, -37, -106 and -141 ps of full-scale
+current at 0.15, 0.2, 0.3 and 0.4 ns, the same within 5% at all three corners. No L_d that
+includes the flop's own 0.2 to 0.45 ns comes before it, so a zero symbol right before a full-scale
+one on the other output reads about 10 mV/ns times that integral: the row zero_before_other_full
+(see below). In a scratch copy of the channel, capacitors of 80 fF from sqn to d1 and from sqp to d2
+(neutralising the input pair's gate-drain capacitance) cut the integral at 0.3 ns from -106 to
+-10 ps and the reading at tt from -0.76 to -0.025 mV. They belong in the Gm cell, which this work
+does not change.
+
+Head of the next symbol
+-----------------------
+
+The row zero_before_other_full (new, -0.3 to 0.3 mV, like carry_previous_window) reads A's zero
+symbol right before a full-scale one on B (DR23), and B's zero symbol right before a full-scale one
+on A, each less its zero reading. Attempts:
+
+- every edge two to three stages after the request, the flop's delay at 10 fF (window NAND of
+  2 um that also decoded the dump pair and the equaliser): stream -0.760 mV (tt), -0.680 mV (ss),
+  -0.454 mV (ff);
+- the window NAND at 4 um, driving only the window gate: probe -0.589 mV (tt), -0.680 mV (ss),
+  -0.334 mV (ff);
+- the same with the flop's delay at its real load (37 fF): stream -0.879 mV (tt), -0.585 mV (ss), -0.537 mV (ff), the figures now
+  committed;
+- (scratch, not kept) 80 fF neutralising capacitors across the Gm input pair: -0.025 mV (tt).
+
+The row stays on the pending list. The stream's old schedule read several figures right before a
+full-scale symbol on the other output, among them B's zero reference, so every B figure carried this
+head once the windows closed a latency after their edges (B's carry read 1.30 mV where A's read
+0.57 mV). The schedule now reads each effect apart, with 26 symbols in place of 20.
+
+Carry from the window before, with the equaliser on the path
+-------------------------------------------------------------
+
+The equaliser now shorts, with transmission gates, the squarer outputs (8 um NMOS, 32 um PMOS), the
+Gm cell's NMOS cascode sources d1 and d2 (8 um NMOS, 4 um PMOS; ports added at the end of gm_cell's
+port list) and the Gm outputs (16 um each), from the closing W's turn-off to the opening W's
+turn-on. Attempts on carry_previous_window (A's zero symbol right after B's full-scale one, and
+the reverse, each less its zero reading):
+
+- all edges one latency after the clock, equaliser on the Gm outputs only, gap 0.57 ns: stream at tt
+  1.97 mV (A; 2.76 mV on B, whose zero reference then held the head of a full-scale symbol);
+- with the squarer outputs and cascode sources shorted too, same gap: 0.57 mV (tt, stream and probe);
+- gap 0.43 ns, equaliser on 0.33 ns: probe 0.50 mV (tt). Trace (probe, nodes saved): at the
+  equaliser's end the squarer outputs are within 0.05 mV and the cascode sources within 0.07 mV of
+  each other, but the PMOS cascode sources (u1, u2) still hold -3.7 mV of the -5.7 mV that a
+  full-scale output puts on them, decaying with 0.45 ns into the opening pair. With u1 and u2 also
+  shorted (a scratch copy with them brought out) the carry read -0.37 mV: the sense followers of the
+  CMFB (20 um, gate on the Gm output, source f1/f2 at 261 mV apart after a full-scale window) lag
+  the shorted outputs with about 0.15 ns, and their gate-source capacitance pulls the outputs apart
+  again once the opening pair is on;
+- gap 0.72 ns at tt (1.03 ns at ss, 0.57 ns at ff): probe 0.376 mV (tt), 0.468 mV (ss), 0.350 mV (ff);
+- gap 1.03, 1.38 and 0.86 ns (tt, ss, ff): stream 0.202, 0.196 and 0.225 mV: met;
+- the final drivers, with the flop at its real load: stream 0.184 mV (tt), 0.183 mV (ss), 0.216 mV (ff): met at every corner.
+
+The path's time constants, from the decay after a full-scale burst in the scratch deck with ideal
+Gm outputs and from the probe runs: squarer output about 0.18 ns, NMOS cascode sources about
+0.31 ns, PMOS cascode sources 0.45 ns, CMFB sense followers about 0.15 ns. The equalising switches'
+own time constants (scratch deck, each switch fully on, the 20-60 and 60-100 ps slopes after the
+gate edge), with the residual exp(-t_eq/tau) over the equaliser's on-time t_eq of the final drivers:
+
+  ======================================  ==========  ==========  ==========
+  switch                                  tt          ss          ff
+  ======================================  ==========  ==========  ==========
+  squarer outputs (8 um N, 32 um P)       53-62 ps    134-238 ps  27-29 ps
+  NMOS cascode sources (8 um N, 4 um P)   31-42 ps    40-60 ps    22-24 ps
+  Gm outputs (16 um N, 16 um P)           55-56 ps    141-151 ps  22-23 ps
+  equaliser on-time t_eq (probe)          0.93 ns     1.20 ns     0.79 ns
+  exp(-t_eq/tau), squarer outputs         3e-7        6.5e-3      1e-12
+  exp(-t_eq/tau), cascode sources         2e-10       2e-9        5e-15
+  exp(-t_eq/tau), Gm outputs              6e-8        3.5e-4      1e-15
+  ======================================  ==========  ==========  ==========
+
+The differences that the equaliser starts from are 2 to 6 mV (squarer outputs), 20 to 35 mV
+(cascode sources) and 350 to 400 mV (Gm outputs), so what is left at its end is under 0.15 mV on
+the Gm outputs at ss and under 0.02 mV elsewhere.
+
+At ss the Gm outputs (about 0.70 V) sit where both devices of a transmission gate are near their
+thresholds at 1.08 V and -40 C (NMOS Vgs 0.38 V, PMOS Vsg 0.38 V, thresholds 0.51 and 0.56 V), so
+the 16 um gate gives 140 to 150 ps there, not the 30 ps that the plan asks; the squarer outputs'
+gate gives 130 to 240 ps. Within a 1 ns gap that still leaves under 1e-3. With the gap of about
+200 ps that the plan names, the residual at ss would be 0.25 to 0.4 of the Gm outputs' and
+squarer outputs' difference, and the PMOS cascode sources' share could not run out at all.
+
+The gap costs the opening window at WLEN = S about 3% of its integration: full scale in the stream
+reads 292.5 mV at tt, 315.6 mV at ss and 275.4 mV at ff, against 301.9 mV at tt before (full_scale_typical holds 270 mV at least). At
+WLEN < S no window abuts another, and none loses anything. A gap near 0.5 ns would do if the Gm
+cell brought out its PMOS cascode sources for the equaliser as well, and the CMFB's sense followers
+kept a smaller gate-source capacitance on the outputs.
+
+test_inl at SLEN 13, and its settling
+-------------------------------------
+
+test_inl now runs at SLEN 13, so no two windows abut, and prints the integration time of each
+window length from the window switch's gate through vdd/2 on A. The input reaches the squarer gates
+through Rb and Cc with a time constant of about 31 ns at tt (scratch deck: a 50 mV step reaches 72%
+in 40 ns and 96% in 100 ns). The old deck's first measured frame came 60 ns after each 25 mV step,
+13% short of its level, and part of its 6.23 mV INL was that. The deck now has five levels, 0,
+88.5, 125.2, 153.3 and 177 mV (evenly spaced in input squared), waits 3, 2, 2 and 2 frames after
+each step before its four measured frames, and takes steps of up to 250 ps: 29 frames of 65 ns,
+1.93 us. The tester still reads X first and then drives X plus and minus half the input. CPU time
+at tt with the machine loaded by about ten runs: 7.0 min at 100 ps steps and 6.4 and 4.5 min at
+250 ps (two loads), against 13 min before; four levels took 3.7 min with the same INL. At tt the
+held value less the zero reading, per unit of input squared times window, agrees between window
+lengths within 0.5%, the windows measure 7.476, 14.981, 22.478 and 29.983 ns (WLEN 3, 6, 9, 12) ns, and what remains of the INL is the squarer's
+compression (the gain falls by 6% from 88.5 to 177 mV), the same bow at every window. WLEN 3 at
+the levels that settle for two frames reads 0.5 to 0.7% low, about 0.3 mV.
+
+Results (test_inl, schematic): INL 2.86 mV at tt and 4.49 mV at ss (limit 6 mV), windows of
+7.476, 14.981, 22.478 and 29.983 ns at tt and 7.474, 14.972, 22.474 and 29.973 ns at ss, CPU 5.8 min
+a corner with the machine loaded by 10 to 13 runs. At ss the input settles more slowly (scratch
+deck: 45 ns at ss, 19 ns at ff), so WLEN 3 reads 1.6% (B) to 4% (A) low after two settling frames,
+and most of the ss figure is the bench's settling, not the channel. Four, three, three and three
+settling frames would bring WLEN 3 within about 0.5% at ss for 4 frames (about 14%) more CPU; the
+datasheet's test procedure should wait about 250 ns after each step.
+
+Hold from the driver outputs
+----------------------------
+
+droop prints the hold from the window gate's fall to the reset gate's rise, both through vdd/2, on
+the pair that it measures: HO  =====  =======  =====  =====  =====  =======  =======  ========  ==============  ==========  ========
+  corner  request  W off  R off  R on   H opens  H shuts  dump on   equaliser       opening W   dump off
+  =====  =======  =====  =====  =====  =======  =======  ========  ==============  ==========  ========
+  tt     315      398    382    413    499      580      478       497 to 1430     1491        1595
+  ss     463      624    597    655    764      910      756       779 to 1982     2094        2253
+  ff     212      272    263    279    337      400      328       344 to 1133     1171        1247
+  =====  =======  =====  =====  =====  =======  =======  ========  ==============  ==========  ========
+
+(ps after the clock edge at an abutting change, WLEN = S = 12; "request" is the sequencer's output
+through vdd/2, "opening W" the abutting window's, after the gap; R on is B's reset edge 27.5 ns
+later.) L_d, the window's turn-off, is 0.40 ns at tt, 0.62 ns at ss and 0.27 ns at ff; R follows
+its edge within 31 ps of W. The gap from the closing W to the opening one is 1.09, 1.47 and 0.90 ns.
+The dump pair lets go of the Gm output 104, 159 and 76 ps after the opening W takes it. At SLEN 13,
+where no window abuts another, test_inl measures every window within 28 ps of WLEN cycles (below).. R follows its edge within 31 ps of W, so the hold is 2S - WLEN - 1
+cycles within 30 ps; at ff droop reads it 9 ps short on one pair.
+
+A transient in the gap
+----------------------
+
+The stream's printed PMOS cascode margin reads -23 mV at tt, -46 mV at ss and 0.6 mV at ff (the
+first channel: -8.3 mV at tt). Its least value falls about 0.55 ns after the end of a full-scale
+window, inside the gap, when no pair integrates: the Gm outputs' common mode jumps by about 80 mV
+as the dump pair's and the equaliser's gates turn on (the equaliser's NMOS gate one stage before its
+PMOS gate), and the CMFB brings it back within about 0.2 ns. No held value sees it, but a margin
+row taken over the whole run would. Driving both gates of each transmission gate at the same stage
+is the next step.
+
+Stability and run time
+----------------------
+
+The cmfb bench's equaliser state now shorts the Gm cell's cascode sources too, with the driver's
+gate: phase margin 74.3 deg at tt, 86.7 deg at ss and 62.4 deg at ff, the worst state pair A in
+each (equaliser state 87.3, 91.7 and 83.0 deg). The stream now runs 26
+symbols (795 ns), about 5.2 CPU minutes a corner with the machine loaded by 10 to 13 runs.
