@@ -54,6 +54,13 @@ XMp2 y b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 XMp3 y c vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends sd_nand3
 
+* always-on transmission gate, about one inverter's delay into a driver, so that the NMOS and PMOS
+* gates of a switch, one inversion apart, turn at the same time and their kicks cancel
+.subckt sd_pass a y vdd vss
+XMn a vdd y vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMp a vss y vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends sd_pass
+
 .subckt sd_nor2 a b y vdd vss
 XMn1 y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMn2 y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -152,7 +159,8 @@ Xob4 ob3 okb vdd vss sd_inv
 * on whenever neither window is
 Xnd wonbda wonbdb dmpb vdd vss sd_nand2
 Xid dmpb dmp vdd vss sd_inv4
-Xbd dmpb swd vdd vss sd_drv
+Xpd dmpb dmpbd vdd vss sd_pass
+Xbd dmpbd swd vdd vss sd_drv
 Xbdb dmp swdb vdd vss sd_drv
 
 * EQUALISING SWITCHES
@@ -164,7 +172,8 @@ Xbdb dmp swdb vdd vss sd_drv
 * the NMOS does the work.
 Xeo recna recnb anyrec vdd vss sd_nand2
 Xen wonbda wonbdb anyrec eqr vdd vss sd_nand3
-Xeb eqr eq vdd vss sd_drv
+Xpe eqr eqrd vdd vss sd_pass
+Xeb eqrd eq vdd vss sd_drv
 Xei eqr eqi vdd vss sd_inv4
 Xebn eqi eqn vdd vss sd_drv
 XMeq gp eq gn vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=3.04p ps=24.7u pd=17.5u
