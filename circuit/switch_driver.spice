@@ -29,10 +29,12 @@ XMp1 y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 XMp2 y b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends sd_nand2
 
-* window gate: the first of the two stages between the sequencer and a window switch
+* window gate: the first of the two stages between the sequencer and a window switch; its series
+* NMOS are wider than its PMOS so that W turns on as soon after the request's slower rising edge as
+* it turns off after the falling one, and a window lasts WLEN cycles
 .subckt sd_nand2x a b y vdd vss
-XMn1 y a m vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMn2 m b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMn1 y a m vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMn2 m b vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMp1 y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMp2 y b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends sd_nand2x
@@ -55,7 +57,7 @@ XMp3 y c vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 .ends sd_nand3
 
 * always-on transmission gate, about one inverter's delay into a driver, so that the NMOS and PMOS
-* gates of a switch, one inversion apart, turn at the same time and their kicks cancel
+* gates of the equaliser, one inversion apart, turn at the same time and their kicks cancel
 .subckt sd_pass a y vdd vss
 XMn a vdd y vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMp a vss y vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -94,10 +96,10 @@ Xn a d7 yb vdd vss sd_nand2
 * hold keeps its full 2S - WLEN - 1 cycles. W opens only once the other pair's window has been shut
 * for the equalising gap (okn high), so only an abutting window gives up the gap, from its start.
 * H opens with the request and shuts once W is off. recn is low while W is on and for the gap after.
-.subckt sd_pair win rst okn w wb h hb r rb pd wonbd recn vdd vss
-* wonb drives only the window gate and von, so that W follows the request within two stages; a
-* small copy, wonbd, decodes the dump pair and the equaliser, so that both take the Gm output a
-* stage after W lets it go and let it go a stage after W takes it
+.subckt sd_pair win rst okn w wb h hb r rb pd wonb wonbd recn vdd vss
+* wonb drives the window gate, von and the dump pair's decode, so that W follows the request within
+* two stages and the dump pair lets go of the Gm output a stage after W takes it; a small copy,
+* wonbd, decodes the equaliser
 Xn win okn wonb vdd vss sd_nand2x
 Xnd win okn wonbd vdd vss sd_nand2
 Xi1 wonb von vdd vss sd_inv4
@@ -142,25 +144,28 @@ Xpn hpb rpb pd vdd vss sd_nand2
 + srb srbb swd swdb pda pdb tst tstb vdd vss
 
 * PAIRS A AND B
-* each pair's window waits for the other's recent flag, passed through four inverters so that the
+* each pair's window waits for the other's recent flag, passed through six inverters so that the
 * equaliser is off before the opening W turns on
-Xa wa ra okb swa swab sha shab sra srab pda wonbda recna vdd vss sd_pair
-Xb wb rb oka swb swbb shb shbb srb srbb pdb wonbdb recnb vdd vss sd_pair
+Xa wa ra okb swa swab sha shab sra srab pda wonba wonbda recna vdd vss sd_pair
+Xb wb rb oka swb swbb shb shbb srb srbb pdb wonbb wonbdb recnb vdd vss sd_pair
 Xoa1 recna oa1 vdd vss sd_inv
 Xoa2 oa1 oa2 vdd vss sd_inv
 Xoa3 oa2 oa3 vdd vss sd_inv
-Xoa4 oa3 oka vdd vss sd_inv
+Xoa4 oa3 oa4 vdd vss sd_inv
+Xoa5 oa4 oa5 vdd vss sd_inv
+Xoa6 oa5 oka vdd vss sd_inv
 Xob1 recnb ob1 vdd vss sd_inv
 Xob2 ob1 ob2 vdd vss sd_inv
 Xob3 ob2 ob3 vdd vss sd_inv
-Xob4 ob3 okb vdd vss sd_inv
+Xob4 ob3 ob4 vdd vss sd_inv
+Xob5 ob4 ob5 vdd vss sd_inv
+Xob6 ob5 okb vdd vss sd_inv
 
 * DUMP PAIR
 * on whenever neither window is
-Xnd wonbda wonbdb dmpb vdd vss sd_nand2
+Xnd wonba wonbb dmpb vdd vss sd_nand2
 Xid dmpb dmp vdd vss sd_inv4
-Xpd dmpb dmpbd vdd vss sd_pass
-Xbd dmpbd swd vdd vss sd_drv
+Xbd dmpb swd vdd vss sd_drv
 Xbdb dmp swdb vdd vss sd_drv
 
 * EQUALISING SWITCHES

@@ -26,7 +26,7 @@ alogic [dm1 dm0 dsl7 dsl6 dsl5 dsl4 dsl3 dsl2 dsl1 dsl0 dwl3 dwl2 dwl1 dwl0
 * The outputs come from sg13g2_dfrbpq_1, the flop that scripts/map_sequencer.tcl maps to, and
 * carry its clock-to-output delay and edges from the kit's Liberty at each corner, for a clock
 * slew of 0.0966 ns (an index point, a buffered clock) and the load of what each output drives:
-* the switch driver's window input (30 fF) and reset input (34 fF), measured by .ac at tt, with
+* the switch driver's window input (32 fF) and reset input (34 fF), measured by .ac at tt, with
 * a few fF of wire, taken as 37 fF for both, and 10 fF for the test and valid outputs. In the
 * Liberty tables the load moves the start of an edge by under 6 ps and shows as a slower edge, so
 * the logic's delay is the mean start (the Liberty delay less half the edge) and each bridge
