@@ -63,6 +63,18 @@ XMn a vdd y vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMp a vss y vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends sd_pass
 
+* reset stages skewed to fall slowly, so that R turns on (the end of the hold) no earlier than W
+* turned off, and off (the start of the window) no later than W turns on
+.subckt sd_rinv a y vdd vss
+XMn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMp y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.ends sd_rinv
+
+.subckt sd_rdrv a y vdd vss
+XMn y a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMp y a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+.ends sd_rdrv
+
 .subckt sd_nor2 a b y vdd vss
 XMn1 y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMn2 y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -91,9 +103,9 @@ Xn a d7 yb vdd vss sd_nand2
 .ends sd_edge_long
 
 * ONE PAIR
-* Every edge follows the sequencer's own edge by the same two gates, so each edge of W, H, R and the
-* pull-downs comes one latency L_d after its clock edge: a window integrates for WLEN cycles and the
-* hold keeps its full 2S - WLEN - 1 cycles. W opens only once the other pair's window has been shut
+* Every edge follows the sequencer's own edge by two gates, so each edge of W, R and the pull-downs
+* comes one latency L_d after its clock edge (H a few stages later, as it must follow W): a window
+* integrates for WLEN cycles and the hold keeps its full 2S - WLEN - 1 cycles. W opens only once the other pair's window has been shut
 * for the equalising gap (okn high), so only an abutting window gives up the gap, from its start.
 * H opens with the request and shuts once W is off. recn is low while W is on and for the gap after.
 .subckt sd_pair win rst okn w wb h hb r rb pd wonb wonbd recn vdd vss
@@ -111,15 +123,15 @@ Xih hon honb vdd vss sd_inv4
 Xbh honb h vdd vss sd_drv
 Xbhb hon hb vdd vss sd_drv
 
-* the reset's first stage is as strong as the window's, so R follows its request as W does
-Xir rst rstb vdd vss sd_inv4
+* R follows its request as W does, its turn-on a little later
+Xir rst rstb vdd vss sd_rinv
 Xbr rstb r vdd vss sd_drv
-Xir2 rst rb vdd vss sd_drv
+Xir2 rst rb vdd vss sd_rdrv
 
 * RECENT WINDOW
-* von delayed by four small and four slow inverters sets the equalising gap between abutting
-* windows: about 1.0 ns at tt, 1.4 ns at ss and 0.86 ns at ff from the closing W to the opening
-* one. The PMOS cascode sources of the Gm cell, which the equaliser cannot reach, keep a share of
+* von delayed by four small and four slow inverters (and six more on the way to the other pair's
+* okn) sets the equalising gap between abutting windows: about 1.16 ns at tt, 1.58 ns at ss and
+* 0.94 ns at ff from the closing W to the opening one. The PMOS cascode sources of the Gm cell, which the equaliser cannot reach, keep a share of
 * the closing symbol with a time constant of about 0.45 ns, and the CMFB's sense followers one of
 * about 0.15 ns; the gap lets both run out into the dump pair before the next window opens.
 Xg1 von g1 vdd vss sd_inv

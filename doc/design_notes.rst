@@ -216,18 +216,21 @@ Window timing (DR15, DR20, DR23)
 The first drivers opened W about 0.7 ns after its clock edge and shut it a gate after the edge,
 while R, H and the pull-downs followed their edges at once, so every window lost about 0.6 ns and
 the hold kept its length only by accident. Each edge of a pair now comes two stages after the
-sequencer's own edge: the window request through a 4 um NAND into the gate driver, the reset
-request through a 4x inverter into its driver. The window NAND drives nothing but the window gate
-and the inverter that makes its complement, and a small copy of it decodes the dump pair and the
-equaliser. W opens only once the other pair's window has been shut for the equalising gap, so a
-window gives up the gap only when it abuts the one before (WLEN = S).
+sequencer's own edge: the window request through a NAND (6 um NMOS, 4 um PMOS, so that the
+request's slower rising edge turns W on as promptly as its falling edge turns it off) into the gate
+driver, the reset request through an inverter skewed to fall slowly into its driver (so that R
+turns on no earlier than W turned off, and off no later than W turns on). The window NAND drives the
+window gate, the inverter that makes its complement and the dump pair's decode; a small copy of it
+decodes the equaliser, whose NMOS gate driver sits behind an always-on transmission gate so that
+both of its gates turn together. W opens only once the other pair's window has been shut for the
+equalising gap, so a window gives up the gap only when it abuts the one before (WLEN = S).
 
 The cosimulated sequencer's outputs now carry the delay of sg13g2_dfrbpq_1, the flop that
 scripts/map_sequencer.tcl maps to, from the kit's Liberty (typ_1p20V_25C at tt,
 slow_1p08V_125C at ss, fast_1p32V_m40C at ff), for a clock slew of 0.0966 ns and the load that the
-driver's inputs present: 30 fF on each window input and 34 fF on each reset input (.ac at tt), with
-a few fF of wire, taken as 37 fF. The flop's CLK->Q at that load is 298/277 ps (rise/fall) at tt,
-447/425 ps at ss and 202/192 ps at ff, with 20-80% edges of 158/119, 243/198 and 101/82 ps. In the
+driver's inputs present: 32 fF on each window input and 24 to 32 fF on each reset input (.ac at
+tt), with a few fF of wire, taken as 37 fF. The flop's CLK->Q at that load is 298/277 ps
+(rise/fall) at tt, 447/425 ps at ss and 202/192 ps at ff, with 20-80% edges of 158/119, 243/198 and 101/82 ps. In the
 tables the load moves the start of an edge by under 6 ps and shows as a slower edge, so the logic
 gets the mean start as its delay and each output bridge ramps over the Liberty edge. The deck picks
 the corner from vdd (1.08 V ss, 1.32 V ff, else tt), because signoff gives a deck only {vdd} and
@@ -237,29 +240,31 @@ inputs were then measured at three times that.
 Measured on the schematics (clock edge through vdd/2 to each gate through vdd/2; probe deck, a
 copy of the stream with the path's nodes saved, and the benches named):
 
-  =====  =======  =====  =====  =====  =======  =======  ========  ==============  ==========  ========
-  corner  request  W off  R off  R on   H opens  H shuts  dump on   equaliser       opening W   dump off
-  =====  =======  =====  =====  =====  =======  =======  ========  ==============  ==========  ========
-  tt     315      398    382    413    499      580      478       497 to 1430     1491        1595
-  ss     463      624    597    655    764      910      756       779 to 1982     2094        2253
-  ff     212      272    263    279    337      400      328       344 to 1133     1171        1247
-  =====  =======  =====  =====  =====  =======  =======  ========  ==============  ==========  ========
+  ======  =======  =====  =====  =====  =======  =======  =======  ============  =========  ========
+  corner  request  W off  R off  R on   H opens  H shuts  dump on  equaliser     opening W  dump off
+  ======  =======  =====  =====  =====  =======  =======  =======  ============  =========  ========
+  tt      316      412    380    451    500      596      480      522 to 1501   1571       1661
+  ss      463      643    594    706    764      931      754      823 to 2094   2218       2353
+  ff      211      281    259    303    336      410      329      361 to 1178   1224       1291
+  ======  =======  =====  =====  =====  =======  =======  =======  ============  =========  ========
 
 (ps after the clock edge at an abutting change, WLEN = S = 12; "request" is the sequencer's output
 through vdd/2, "opening W" the abutting window's, after the gap; R on is B's reset edge 27.5 ns
-later.) L_d, the window's turn-off, is 0.40 ns at tt, 0.62 ns at ss and 0.27 ns at ff; R follows
-its edge within 31 ps of W. The gap from the closing W to the opening one is 1.09, 1.47 and 0.90 ns.
-The dump pair lets go of the Gm output 104, 159 and 76 ps after the opening W takes it. At SLEN 13,
-where no window abuts another, test_inl measures every window within 28 ps of WLEN cycles (below).
+later.) L_d, the window's turn-off, is 0.41 ns at tt, 0.64 ns at ss and 0.28 ns at ff. R turns off
+22 to 49 ps before W and on 22 to 63 ps after it. The gap from the closing W to the opening one is
+1.16, 1.58 and 0.94 ns; the opening W comes 70, 124 and 46 ps after the equaliser lets go, and the
+dump pair lets go of the Gm output 90, 135 and 67 ps after the opening W takes it. At SLEN 13, where
+no window abuts another, test_inl measures every window within 12 ps of WLEN cycles at every corner
+(below).
 
 Arrival of a symbol's squared current at the Gm output: a scratch deck of the squarer, the Gm cell
 and the bias, with the Gm outputs held at VCMO by ideal sources, and a 250 mV, 4 GHz burst that
 starts at a clock edge with the benches' 100 ps envelope edge (tw = 0). The squared current reaches
 2%, 10% and 50% of its final value at 446, 473 and 651 ps (tt), 439, 464 and 631 ps (ss) and 441,
-468 and 649 ps (ff). L_d is earlier than the 2% point at tt and ff; at ss the flop alone takes
-0.43 ns and L_d is 0.62 ns, at the 50% point: with the brief's Liberty corner (slow, 1.08 V, 125 C) the flop
-alone crosses vdd/2 at 0.46 ns, while the analog ss corner is at -40 C, where the squarer and Gm
-cell are no slower than at tt. L_d therefore misses this rule at ss.
+468 and 649 ps (ff). L_d is earlier than the 2% point at tt and ff. At ss it is 0.64 ns, at the 50% point: at the
+Liberty corner taken for ss (slow, 1.08 V, 125 C) the flop alone crosses vdd/2 at 0.46 ns, while the
+analog ss corner is at -40 C, where the squarer and Gm cell are no slower than at tt. L_d therefore
+misses this rule at ss.
 
 That is not the whole arrival. The Gm output answers the squarer's step first with the opposite
 sign: from about 75 ps after the edge, the gate-drain capacitance of the 240 um input pair couples
@@ -286,8 +291,8 @@ on A, each less its zero reading. Attempts:
   -0.454 mV (ff);
 - the window NAND at 4 um, driving only the window gate: probe -0.589 mV (tt), -0.680 mV (ss),
   -0.334 mV (ff);
-- the same with the flop's delay at its real load (37 fF): stream -0.879 mV (tt), -0.585 mV (ss), -0.537 mV (ff), the figures now
-  committed;
+- the same with the flop's delay at its real load (37 fF): stream -0.879 mV (tt), -0.585 mV (ss),
+  -0.537 mV (ff); the final drivers: stream -0.905 mV (tt), -0.573 mV (ss), -0.626 mV (ff);
 - (scratch, not kept) 80 fF neutralising capacitors across the Gm input pair: -0.025 mV (tt).
 
 The row stays on the pending list. The stream's old schedule read several figures right before a
@@ -317,7 +322,8 @@ the reverse, each less its zero reading):
   again once the opening pair is on;
 - gap 0.72 ns at tt (1.03 ns at ss, 0.57 ns at ff): probe 0.376 mV (tt), 0.468 mV (ss), 0.350 mV (ff);
 - gap 1.03, 1.38 and 0.86 ns (tt, ss, ff): stream 0.202, 0.196 and 0.225 mV: met;
-- the final drivers, with the flop at its real load: stream 0.184 mV (tt), 0.183 mV (ss), 0.216 mV (ff): met at every corner.
+- the flop at its real load: stream 0.184 mV (tt), 0.183 mV (ss), 0.216 mV (ff); the final drivers:
+  stream 0.161 mV (tt), 0.139 mV (ss), 0.200 mV (ff): met at every corner.
 
 The path's time constants, from the decay after a full-scale burst in the scratch deck with ideal
 Gm outputs and from the probe runs: squarer output about 0.18 ns, NMOS cascode sources about
@@ -331,10 +337,10 @@ gate edge), with the residual exp(-t_eq/tau) over the equaliser's on-time t_eq o
   squarer outputs (8 um N, 32 um P)       53-62 ps    134-238 ps  27-29 ps
   NMOS cascode sources (8 um N, 4 um P)   31-42 ps    40-60 ps    22-24 ps
   Gm outputs (16 um N, 16 um P)           55-56 ps    141-151 ps  22-23 ps
-  equaliser on-time t_eq (probe)          0.93 ns     1.20 ns     0.79 ns
-  exp(-t_eq/tau), squarer outputs         3e-7        6.5e-3      1e-12
-  exp(-t_eq/tau), cascode sources         2e-10       2e-9        5e-15
-  exp(-t_eq/tau), Gm outputs              6e-8        3.5e-4      1e-15
+  equaliser on-time t_eq (probe)          0.98 ns     1.27 ns     0.82 ns
+  exp(-t_eq/tau), squarer outputs         1.4e-7      4.8e-3      5e-13
+  exp(-t_eq/tau), cascode sources         7e-11       7e-10       1e-15
+  exp(-t_eq/tau), Gm outputs              3e-8        2.2e-4      3e-16
   ======================================  ==========  ==========  ==========
 
 The differences that the equaliser starts from are 2 to 6 mV (squarer outputs), 20 to 35 mV
@@ -349,7 +355,7 @@ gate gives 130 to 240 ps. Within a 1 ns gap that still leaves under 1e-3. With t
 squarer outputs' difference, and the PMOS cascode sources' share could not run out at all.
 
 The gap costs the opening window at WLEN = S about 3% of its integration: full scale in the stream
-reads 292.5 mV at tt, 315.6 mV at ss and 275.4 mV at ff, against 301.9 mV at tt before (full_scale_typical holds 270 mV at least). At
+reads 292.6 mV at tt, 315.2 mV at ss and 274.9 mV at ff, against 301.9 mV at tt before (full_scale_typical holds 270 mV at least). At
 WLEN < S no window abuts another, and none loses anything. A gap near 0.5 ns would do if the Gm
 cell brought out its PMOS cascode sources for the equaliser as well, and the CMFB's sense followers
 kept a smaller gate-source capacitance on the outputs.
@@ -368,13 +374,15 @@ each step before its four measured frames, and takes steps of up to 250 ps: 29 f
 at tt with the machine loaded by about ten runs: 7.0 min at 100 ps steps and 6.4 and 4.5 min at
 250 ps (two loads), against 13 min before; four levels took 3.7 min with the same INL. At tt the
 held value less the zero reading, per unit of input squared times window, agrees between window
-lengths within 0.5%, the windows measure 7.476, 14.981, 22.478 and 29.983 ns (WLEN 3, 6, 9, 12) ns, and what remains of the INL is the squarer's
+lengths within 0.5%, and what remains of the INL is the squarer's
 compression (the gain falls by 6% from 88.5 to 177 mV), the same bow at every window. WLEN 3 at
 the levels that settle for two frames reads 0.5 to 0.7% low, about 0.3 mV.
 
-Results (test_inl, schematic): INL 2.86 mV at tt and 4.49 mV at ss (limit 6 mV), windows of
-7.476, 14.981, 22.478 and 29.983 ns at tt and 7.474, 14.972, 22.474 and 29.973 ns at ss, CPU 5.8 min
-a corner with the machine loaded by 10 to 13 runs. At ss the input settles more slowly (scratch
+Results (test_inl, schematic, final window path): INL 2.90 mV at tt, 4.43 mV at ss and 3.00 mV at
+ff (limit 6 mV); windows of 7.500, 15.010, 22.500 and 29.999 ns at tt, 7.504, 15.006, 22.507 and
+30.007 ns at ss, 7.503, 15.010, 22.510 and 30.012 ns at ff; CPU 5.7 min a corner with the machine
+loaded by 7 to 10 runs. With the window NAND's NMOS at 4 um the windows were 17 to 35 ps short
+(7.465 ns at ss), because the request rises more slowly than it falls. At ss the input settles more slowly (scratch
 deck: 45 ns at ss, 19 ns at ff), so WLEN 3 reads 1.6% (B) to 4% (A) low after two settling frames,
 and most of the ss figure is the bench's settling, not the channel. Four, three, three and three
 settling frames would bring WLEN 3 within about 0.5% at ss for 4 frames (about 14%) more CPU; the
@@ -384,32 +392,21 @@ Hold from the driver outputs
 ----------------------------
 
 droop prints the hold from the window gate's fall to the reset gate's rise, both through vdd/2, on
-the pair that it measures: HO  =====  =======  =====  =====  =====  =======  =======  ========  ==============  ==========  ========
-  corner  request  W off  R off  R on   H opens  H shuts  dump on   equaliser       opening W   dump off
-  =====  =======  =====  =====  =====  =======  =======  ========  ==============  ==========  ========
-  tt     315      398    382    413    499      580      478       497 to 1430     1491        1595
-  ss     463      624    597    655    764      910      756       779 to 1982     2094        2253
-  ff     212      272    263    279    337      400      328       344 to 1133     1171        1247
-  =====  =======  =====  =====  =====  =======  =======  ========  ==============  ==========  ========
-
-(ps after the clock edge at an abutting change, WLEN = S = 12; "request" is the sequencer's output
-through vdd/2, "opening W" the abutting window's, after the gap; R on is B's reset edge 27.5 ns
-later.) L_d, the window's turn-off, is 0.40 ns at tt, 0.62 ns at ss and 0.27 ns at ff; R follows
-its edge within 31 ps of W. The gap from the closing W to the opening one is 1.09, 1.47 and 0.90 ns.
-The dump pair lets go of the Gm output 104, 159 and 76 ps after the opening W takes it. At SLEN 13,
-where no window abuts another, test_inl measures every window within 28 ps of WLEN cycles (below).. R follows its edge within 31 ps of W, so the hold is 2S - WLEN - 1
-cycles within 30 ps; at ff droop reads it 9 ps short on one pair.
+the pair that it measures: 27.514 ns at ff with the final drivers (droop_mv 0.166 mV, settle_mv
+-0.556 mV), and 27.539, 27.563 and 27.522 ns from W off to R on in the probe runs at tt, ss and ff.
+R turns on 22 to 63 ps after W turns off, so the hold is never shorter than 2S - WLEN - 1 cycles; a
+draft whose reset stage matched the window's read 27.488 ns at ff, 12 ps short.
 
 A transient in the gap
 ----------------------
 
-The stream's printed PMOS cascode margin reads -23 mV at tt, -46 mV at ss and 0.6 mV at ff (the
-first channel: -8.3 mV at tt). Its least value falls about 0.55 ns after the end of a full-scale
-window, inside the gap, when no pair integrates: the Gm outputs' common mode jumps by about 80 mV
-as the dump pair's and the equaliser's gates turn on (the equaliser's NMOS gate one stage before its
-PMOS gate), and the CMFB brings it back within about 0.2 ns. No held value sees it, but a margin
-row taken over the whole run would. Driving both gates of each transmission gate at the same stage
-is the next step.
+The stream's printed PMOS cascode margin read -23 mV at tt and -46 mV at ss in a draft of these
+drivers (the first channel: -8.3 mV at tt). Its least value fell about 0.55 ns after the end of a
+full-scale window, inside the gap, when no pair integrates: the Gm outputs' common mode jumped by
+about 70 mV as the equaliser's gates turned on, its NMOS gate a stage before its PMOS gate, and the
+CMFB brought it back within about 0.2 ns. An always-on transmission gate before the NMOS gate's
+driver now makes the two turn together: the jump is 25 mV, and the margin reads 5.4 mV at tt, -19.4 mV at ss and 30.6 mV at ff (its least value still in the gap). No held
+value saw it, but a margin row taken over the whole run would.
 
 Stability and run time
 ----------------------
@@ -418,3 +415,28 @@ The cmfb bench's equaliser state now shorts the Gm cell's cascode sources too, w
 gate: phase margin 74.3 deg at tt, 86.7 deg at ss and 62.4 deg at ff, the worst state pair A in
 each (equaliser state 87.3, 91.7 and 83.0 deg). The stream now runs 26
 symbols (795 ns), about 5.2 CPU minutes a corner with the machine loaded by 10 to 13 runs.
+
+First reading after a reset, with the new timing
+-------------------------------------------------
+
+The reset bench (reading_after_reset, not a row of this work) reads 19.2 mV on A and 2.55 mV on B
+at tt with the final drivers, 18.9 and 2.59 mV with a draft (before: 0.51 and 2.80 mV). Its carrier runs through the reset, and A's
+first window after the release follows no window, so it keeps the whole gap and starts with the
+path already carrying the symbol's current. A's second window abuts B's first, gives up the gap
+(1.09 ns at tt) and starts after the equaliser has emptied the path, which takes about 0.8 ns to
+fill again: together about 1.9 ns of 30, the 6.5% between the two readings (first 310.3 mV, second
+291.1 mV). DR15 asks that only abutting windows lose the gap, so that test mode's windows last
+WLEN cycles; this row asks that a first window after a reset read like the abutting ones that
+follow it. The drivers cannot tell the two apart: after a reset, whether the next windows will
+abut depends on WLEN and SLEN, which only the sequencer holds. A way out is for the sequencer to
+mark the first window after a reset (or an idle insertion) as abutting when WLEN = S, so that the
+drivers give it the gap and the equaliser too.
+
+Memory rows with the skewed reset
+---------------------------------
+
+Delaying R's turn-on so that the hold keeps its full length shortens each pair's reset cycle by the
+same 22 to 63 ps. At ss, where the reset only just clears the buffer gate (see the memory of an
+output at ss), memory_same_output and zero_after_full moved from -0.019 and -0.010 mV to -0.139 and
+-0.147 mV (stream, limit 0.3 mV); at tt and ff they moved by under 0.02 mV. A reset stage skewed
+less (the ss delay is about three times the ff one) would give back part of it.
