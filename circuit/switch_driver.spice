@@ -29,6 +29,52 @@ XMp1 y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 XMp2 y b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends sd_nand2
 
+* window gate: the first of the two stages between the sequencer and a window switch; its series
+* NMOS are wider than its PMOS so that W turns on as soon after the request's slower rising edge as
+* it turns off after the falling one, and a window lasts WLEN cycles
+.subckt sd_nand2x a b y vdd vss
+XMn1 y a m vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMn2 m b vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMp1 y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMp2 y b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.ends sd_nand2x
+
+* hold gate: H shuts once W is off, so the hold starts within a few stages of the window's end
+.subckt sd_nor2x a b y vdd vss
+XMn1 y a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMn2 y b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMp1 m a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMp2 y b m vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+.ends sd_nor2x
+
+.subckt sd_nand3 a b c y vdd vss
+XMn1 y a m1 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMn2 m1 b m2 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMn3 m2 c vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMp1 y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMp2 y b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMp3 y c vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends sd_nand3
+
+* always-on transmission gate, about one inverter's delay into a driver, so that the NMOS and PMOS
+* gates of the equaliser, one inversion apart, turn at the same time and their kicks cancel
+.subckt sd_pass a y vdd vss
+XMn a vdd y vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMp a vss y vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends sd_pass
+
+* reset stages skewed to fall slowly, so that R turns on (the end of the hold) no earlier than W
+* turned off, and off (the start of the window) no later than W turns on
+.subckt sd_rinv a y vdd vss
+XMn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMp y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.ends sd_rinv
+
+.subckt sd_rdrv a y vdd vss
+XMn y a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMp y a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+.ends sd_rdrv
+
 .subckt sd_nor2 a b y vdd vss
 XMn1 y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMn2 y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -56,35 +102,47 @@ Xd7 d6 d7 vdd vss sd_slow
 Xn a d7 yb vdd vss sd_nand2
 .ends sd_edge_long
 
-* low for about 250 ps after a rising edge
-.subckt sd_pulse a yb vdd vss
-Xd1 a d1 vdd vss sd_slow
-Xd2 d1 d2 vdd vss sd_slow
-Xd3 d2 d3 vdd vss sd_inv
-Xn a d3 yb vdd vss sd_nand2
-.ends sd_pulse
-
 * ONE PAIR
-* window on about 0.7 ns late, after the equaliser pulse, and off early; hold open from the request
-* until the window is off
-.subckt sd_pair win rst w wb h hb r rb pd von vdd vss
-Xd1 win d1 vdd vss sd_slow
-Xd2 d1 d2 vdd vss sd_slow
-Xd3 d2 d3 vdd vss sd_slow
-Xd4 d3 d4 vdd vss sd_slow
-Xn win d4 wonb vdd vss sd_nand2
+* Every edge follows the sequencer's own edge by two gates, so each edge of W, R and the pull-downs
+* comes one latency L_d after its clock edge (H a few stages later, as it must follow W): a window
+* integrates for WLEN cycles and the hold keeps its full 2S - WLEN - 1 cycles. W opens only once the other pair's window has been shut
+* for the equalising gap (okn high), so only an abutting window gives up the gap, from its start.
+* H opens with the request and shuts once W is off. recn is low while W is on and for the gap after.
+.subckt sd_pair win rst okn w wb h hb r rb pd wonb wonbd recn vdd vss
+* wonb drives the window gate, von and the dump pair's decode, so that W follows the request within
+* two stages and the dump pair lets go of the Gm output a stage after W takes it; a small copy,
+* wonbd, decodes the equaliser
+Xn win okn wonb vdd vss sd_nand2x
+Xnd win okn wonbd vdd vss sd_nand2
 Xi1 wonb von vdd vss sd_inv4
 Xbw wonb w vdd vss sd_drv
 Xbwb von wb vdd vss sd_drv
 
-Xnh win von hon vdd vss sd_nor2
-Xih hon honb vdd vss sd_inv
+Xnh win von hon vdd vss sd_nor2x
+Xih hon honb vdd vss sd_inv4
 Xbh honb h vdd vss sd_drv
 Xbhb hon hb vdd vss sd_drv
 
-Xir rst rstb vdd vss sd_inv
+* R follows its request as W does, its turn-on a little later
+Xir rst rstb vdd vss sd_rinv
 Xbr rstb r vdd vss sd_drv
-Xir2 rst rb vdd vss sd_drv
+Xir2 rst rb vdd vss sd_rdrv
+
+* RECENT WINDOW
+* von delayed by four small and four slow inverters (and six more on the way to the other pair's
+* okn) sets the equalising gap between abutting windows: about 1.16 ns at tt, 1.58 ns at ss and
+* 0.94 ns at ff from the closing W to the opening one. The PMOS cascode sources of the Gm cell, which the equaliser cannot reach, keep a share of
+* the closing symbol with a time constant of about 0.45 ns, and the CMFB's sense followers one of
+* about 0.15 ns; the gap lets both run out into the dump pair before the next window opens.
+Xg1 von g1 vdd vss sd_inv
+Xg2 g1 g2 vdd vss sd_inv
+Xg3 g2 g3 vdd vss sd_inv
+Xg4 g3 g4x vdd vss sd_inv
+Xg5 g4x g5 vdd vss sd_slow
+Xg6 g5 g6 vdd vss sd_slow
+Xg7 g6 g7 vdd vss sd_slow
+Xg8 g7 g4 vdd vss sd_slow
+Xgn von g4 recn vdd vss sd_nor2
 
 * PULL-DOWN PULSES
 * at the start of the hold and of the reset, so both buffer outputs settle upward; the reset pulse
@@ -94,28 +152,53 @@ Xre rst rpb vdd vss sd_edge_long
 Xpn hpb rpb pd vdd vss sd_nand2
 .ends sd_pair
 
-.subckt switch_driver wa wb ra rb test gp gn swa swab sha shab sra srab swb swbb shb shbb srb srbb
-+ swd swdb pda pdb tst tstb vdd vss
+.subckt switch_driver wa wb ra rb test gp gn sqp sqn d1 d2 swa swab sha shab sra srab swb swbb shb shbb
++ srb srbb swd swdb pda pdb tst tstb vdd vss
 
 * PAIRS A AND B
-Xa wa ra swa swab sha shab sra srab pda vona vdd vss sd_pair
-Xb wb rb swb swbb shb shbb srb srbb pdb vonb vdd vss sd_pair
+* each pair's window waits for the other's recent flag, passed through six inverters so that the
+* equaliser is off before the opening W turns on
+Xa wa ra okb swa swab sha shab sra srab pda wonba wonbda recna vdd vss sd_pair
+Xb wb rb oka swb swbb shb shbb srb srbb pdb wonbb wonbdb recnb vdd vss sd_pair
+Xoa1 recna oa1 vdd vss sd_inv
+Xoa2 oa1 oa2 vdd vss sd_inv
+Xoa3 oa2 oa3 vdd vss sd_inv
+Xoa4 oa3 oa4 vdd vss sd_inv
+Xoa5 oa4 oa5 vdd vss sd_inv
+Xoa6 oa5 oka vdd vss sd_inv
+Xob1 recnb ob1 vdd vss sd_inv
+Xob2 ob1 ob2 vdd vss sd_inv
+Xob3 ob2 ob3 vdd vss sd_inv
+Xob4 ob3 ob4 vdd vss sd_inv
+Xob5 ob4 ob5 vdd vss sd_inv
+Xob6 ob5 okb vdd vss sd_inv
 
 * DUMP PAIR
-* on whenever neither window is, so the Gm cell always sees a pair
-Xnd vona vonb dnr vdd vss sd_nor2
-Xid dnr dnb vdd vss sd_inv4
-Xid2 dnb dn vdd vss sd_inv4
-Xbd dnb swd vdd vss sd_drv
-Xbdb dn swdb vdd vss sd_drv
+* on whenever neither window is
+Xnd wonba wonbb dmpb vdd vss sd_nand2
+Xid dmpb dmp vdd vss sd_inv4
+Xbd dmpb swd vdd vss sd_drv
+Xbdb dmp swdb vdd vss sd_drv
 
-* EQUALISING SWITCH
-* a pulse of about 0.25 ns from the end of every window, finished before the next window switch closes,
-* so the charge left on the Gm outputs reaches neither pair
-Xe dn eqn vdd vss sd_pulse
-Xei eqn eq vdd vss sd_inv4
+* EQUALISING SWITCHES
+* on from the closing W's turn-off until the opening W's turn-on, so never across a closing or an
+* opening pair: both windows off (wonbd) and a window closed within the gap (anyrec). They short the
+* Gm outputs, the squarer outputs and the Gm cell's NMOS cascode sources, the three nodes that
+* still hold the closing symbol's share of the path. The squarer outputs sit near VR, where the
+* NMOS has little drive, so their gate is mostly PMOS; the cascode sources sit near 0.36 V, where
+* the NMOS does the work.
+Xeo recna recnb anyrec vdd vss sd_nand2
+Xen wonbda wonbdb anyrec eqr vdd vss sd_nand3
+Xpe eqr eqrd vdd vss sd_pass
+Xeb eqrd eq vdd vss sd_drv
+Xei eqr eqi vdd vss sd_inv4
+Xebn eqi eqn vdd vss sd_drv
 XMeq gp eq gn vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=3.04p ps=24.7u pd=17.5u
 XMeqp gp eqn gn vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.08p ad=3.04p ps=24.7u pd=17.5u
+XMes sqp eq sqn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.04p ad=1.52p ps=12.35u pd=8.76u
+XMesp sqp eqn sqn vdd sg13_lv_pmos w=32u l=0.13u ng=4 as=8.16p ad=6.08p ps=49.4u pd=35u
+XMed d1 eq d2 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.04p ad=1.52p ps=12.35u pd=8.76u
+XMedp d1 eqn d2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * TEST SELECT
 Xt1 test tstb vdd vss sd_inv
@@ -124,4 +207,8 @@ Xt2 tstb tst vdd vss sd_inv
 * WIRE LOADS
 Xwgp gp vss cparasitic c=5f
 Xwgn gn vss cparasitic c=5f
+Xwsp sqp vss cparasitic c=5f
+Xwsn sqn vss cparasitic c=5f
+Xwdp d1 vss cparasitic c=5f
+Xwdn d2 vss cparasitic c=5f
 .ends switch_driver
