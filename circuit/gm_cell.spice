@@ -96,6 +96,12 @@ XM22 x e1 vss vss sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XM23 x x vss vss sg13_lv_nmos w=2.5u l=0.13u as=0.725p ad=0.725p ps=5.58u pd=5.58u
 XM24 x vbp vdd vdd sg13_lv_pmos w=34u l=1.67u ng=4 as=7.395p ad=4.93p ps=52.74u pd=35.16u
 
+* NEUTRALISATION
+* cross-coupled MIM equal to the input pair's gate-drain capacitance, so a step of the squarer
+* output reaches neither cascode source before its current does
+XCn1 inn d1 cap_cmim w=7.3u l=7.3u
+XCn2 inp d2 cap_cmim w=7.3u l=7.3u
+
 * WIRING
 Xw1 outp vss cparasitic c=60f
 Xw2 outn vss cparasitic c=60f
