@@ -560,9 +560,13 @@ on A, each less its zero reading. Attempts:
   -0.334 mV (ff);
 - the same with the flop's delay at its real load (37 fF): stream -0.879 mV (tt), -0.585 mV (ss),
   -0.537 mV (ff); the final drivers: stream -0.905 mV (tt), -0.573 mV (ss), -0.626 mV (ff);
-- (scratch, not kept) 80 fF neutralising capacitors across the Gm input pair: -0.025 mV (tt).
+- (scratch, not kept) 80 fF neutralising capacitors across the Gm input pair: -0.025 mV (tt);
+- kept: two 7.3 um MIM capacitors (80 fF) in the Gm cell, from each input to the other side's
+  cascode source, equal to the input pair's gate-drain capacitance: stream 0.019 mV at tt, with
+  every other stream row within 0.03 mV and full scale 1 mV lower (`signoff sim
+  signoff/channel.toml stream --corner tt`, schematic core, extracted pairs).
 
-The row stays on the pending list. The stream's old schedule read several figures right before a
+Before the neutralisation the row stayed on the pending list. The stream's old schedule read several figures right before a
 full-scale symbol on the other output, among them B's zero reference, so every B figure carried this
 head once the windows closed a latency after their edges (B's carry read 1.30 mV where A's read
 0.57 mV). The schedule now reads each effect apart, with 26 symbols in place of 20.
