@@ -41,24 +41,26 @@ XM19 vr vq vdd vdd sg13_lv_pmos w=380u l=0.5u ng=38 as=58p ad=55.1p ps=411.6u pd
 XC0 vr vss cap_cmim w=26u l=26u
 
 * CASCODE GATES
-* vcn puts the Gm cascode source at 0.33 V (tt), Vdsat of the input pair above its source
+* vcn puts the Gm cascode source at 0.35 V (tt), Vdsat of the input pair above its source
 XM20 vcn vbp vdd vdd sg13_lv_pmos w=42u l=1.67u ng=6 as=8.12p ad=6.09p ps=58.32u pd=43.74u
-XM21 vcn vcn scn vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XM21 vcn vcn scn vss sg13_lv_nmos w=11u l=0.5u ng=2 as=3.19p ad=1.595p ps=23.16u pd=11.58u
 XR3 scn vss vss rppd w=1u l=113.7u
 XM22 scn vpt vdd vdd sg13_lv_pmos w=76u l=1.67u ng=8 as=13.775p ad=11.02p ps=97.9u pd=78.32u
-* vcp leaves 0.14 V (tt) across the Gm loads, just above their Vdsat
-XR4 vdd scp vss rppd w=1u l=34.5u
-XM23 vcp vcp scp vdd sg13_lv_pmos w=2u l=0.3u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* vcp leaves the Gm loads about 15 mV above their Vdsat at zero input, and the rest of the supply
+* to the cascodes
+XR4 vdd scp vss rppd w=1u l=33.6u
+XM23 vcp vcp scp vdd sg13_lv_pmos w=6u l=0.3u as=1.74p ad=1.74p ps=12.58u pd=12.58u
 XM24 vcp vbn vss vss sg13_lv_nmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XM25 scp vptn vss vss sg13_lv_nmos w=15.5u l=2u ng=2 as=4.495p ad=2.2475p ps=32.16u pd=16.08u
 
 * VCMO
-* VDD less a PTAT drop across XR5: 0.695 V at ss, 0.710 V at tt and 0.737 V at ff. XM31 feeds
-* cmref about the current that XM26 draws from it, so XR5 carries little but the PTAT current.
-XR5 vdd cmref vss rppd w=1u l=112u
+* VDD less a drop across XR5: 0.685 V at ss, 0.705 V at tt and 0.739 V at ff. XM31 feeds cmref
+* 1.5 uA less than XM26 draws from it, so XR5 carries that much of the bias current besides the
+* PTAT current. VCMO then rises faster with VDD, which the NMOS cascodes need at ff.
+XR5 vdd cmref vss rppd w=1u l=102u
 XM26 gcm gcm cmref cmref sg13_lv_pmos w=10u l=0.3u as=2.9p ad=2.9p ps=20.58u pd=20.58u
 XM27 gcm vbn vss vss sg13_lv_nmos w=10u l=2u as=2.9p ad=2.9p ps=20.58u pd=20.58u
-XM31 cmref vq vdd vdd sg13_lv_pmos w=9u l=0.5u as=2.61p ad=2.61p ps=18.58u pd=18.58u
+XM31 cmref vq vdd vdd sg13_lv_pmos w=6u l=0.5u as=1.74p ad=1.74p ps=12.58u pd=12.58u
 * 5 um fingers as in XM12, which keeps the mirror ratio within 0.3% over the corners
 XM28 cmref vptn vss vss sg13_lv_nmos w=25u l=2u ng=5 as=4.35p ad=4.35p ps=31.74u pd=31.74u
 
