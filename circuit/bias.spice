@@ -41,9 +41,10 @@ XM19 vr vq vdd vdd sg13_lv_pmos w=380u l=0.5u ng=38 as=58p ad=55.1p ps=411.6u pd
 XC0 vr vss cap_cmim w=26u l=26u
 
 * CASCODE GATES
-* vcn puts the Gm cascode source at 0.35 V (tt), Vdsat of the input pair above its source
+* vcn puts the Gm cascode source at 0.35 V (tt), Vdsat of the input pair above its source. XM21
+* runs at the density of the cascodes.
 XM20 vcn vbp vdd vdd sg13_lv_pmos w=42u l=1.67u ng=6 as=8.12p ad=6.09p ps=58.32u pd=43.74u
-XM21 vcn vcn scn vss sg13_lv_nmos w=11u l=0.5u ng=2 as=3.19p ad=1.595p ps=23.16u pd=11.58u
+XM21 vcn vcn scn vss sg13_lv_nmos w=5.5u l=0.3u as=1.595p ad=1.595p ps=11.58u pd=11.58u
 XR3 scn vss vss rppd w=1u l=113.7u
 XM22 scn vpt vdd vdd sg13_lv_pmos w=76u l=1.67u ng=8 as=13.775p ad=11.02p ps=97.9u pd=78.32u
 * vcp leaves the Gm loads about 15 mV above their Vdsat at zero input, and the rest of the supply

@@ -55,10 +55,10 @@ XM2w d2 inn s2 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.9p ad=1.45p ps=21.16u pd
 XM2x d2 inn s2 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u
 
 * DEGENERATION AND TAILS
-* rppd halves set Gm near 0.12 mS a side, so 1 mV held 30 ns gives about 6 mV on the pair. 8.7 um,
-* not 9.3 um, makes up for most of the drain capacitance that the wide cascodes add to the outputs.
-XR1 s1 mid vss rppd w=1u l=8.7u
-XR2 mid s2 vss rppd w=1u l=8.7u
+* rppd halves set Gm near 0.12 mS a side, so 1 mV held 30 ns gives about 6 mV on the pair. 9 um,
+* not 9.3 um, makes up for the drain capacitance that the wide PMOS cascodes add to the outputs.
+XR1 s1 mid vss rppd w=1u l=9u
+XR2 mid s2 vss rppd w=1u l=9u
 * 600 um2 each for offset, with W/L high enough that Vdsat fits under the 0.18 V source level
 XM3 s1 vtn vss vss sg13_lv_nmos w=150u l=4u ng=15 as=23.2p ad=23.2p ps=164.64u pd=164.64u
 XM4 s2 vtn vss vss sg13_lv_nmos w=150u l=4u ng=15 as=23.2p ad=23.2p ps=164.64u pd=164.64u
@@ -67,9 +67,10 @@ XM5 mid x vss vss sg13_lv_nmos w=10u l=0.13u as=2.9p ad=2.9p ps=20.58u pd=20.58u
 
 * CASCODES AND LOADS
 * NMOS cascodes deep in weak inversion, where Vdsat is within a few mV of its floor (about 90 mV at
-* ss, 115 mV at tt, 135 mV at ff)
-XM6 outn vcn d1 vss sg13_lv_nmos w=120u l=0.5u ng=12 as=20.3p ad=17.4p ps=144.06u pd=123.48u
-XM7 outp vcn d2 vss sg13_lv_nmos w=120u l=0.5u ng=12 as=20.3p ad=17.4p ps=144.06u pd=123.48u
+* ss, 115 mV at tt, 135 mV at ff). L 0.3 um keeps their gate and source capacitance low, because
+* their sources are the slowest pole after the squarer (carry_previous_window).
+XM6 outn vcn d1 vss sg13_lv_nmos w=60u l=0.3u ng=6 as=11.6p ad=8.7p ps=82.32u pd=61.74u
+XM7 outp vcn d2 vss sg13_lv_nmos w=60u l=0.3u ng=6 as=11.6p ad=8.7p ps=82.32u pd=61.74u
 * PMOS cascodes short and wide for the lowest Vdsat under the ceiling, at the density of XM23
 XM8 outn vcp u1 vdd sg13_lv_pmos w=120u l=0.3u ng=12 as=20.3p ad=17.4p ps=144.06u pd=123.48u
 XM9 outp vcp u2 vdd sg13_lv_pmos w=120u l=0.3u ng=12 as=20.3p ad=17.4p ps=144.06u pd=123.48u

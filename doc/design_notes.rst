@@ -476,3 +476,116 @@ above its end. Above a few GHz the models' induced gate noise and gate resistanc
 the spectrum falls only as about f^-1.4. The buffer's integral therefore stops at 10 GHz by
 definition, 50 times its corner with 1 pF (about 200 MHz at tt). No sampler at the output would
 see the band above it.
+
+Headroom past full scale
+------------------------
+
+The last burst of dynamic_range (290 mV, a held output of full scale plus 83 to 96 mV) took
+the Gm cell and the buffers out of saturation. With the design as it stood, `signoff sim
+signoff/channel.toml dynamic_range --corner ss` (schematic core, extracted pair) printed
+margin_input 19.3, margin_ncascode 53.4, margin_pcascode -75.0, margin_load -5.1 and
+margin_sink -30.1 mV. To iterate faster we used a scratch copy of that bench with one 250 mV
+burst and a 290 mV burst on each output (170 ns, 70 to 90 s of CPU a corner, the blocks of a
+scratch directory and the same extracted pair). On the design as it stood it gave these margins
+in mV:
+
+======  =====  ===========  ===========  =====  =====
+Corner  Input  NMOS casc.   PMOS casc.   Load   Sink
+======  =====  ===========  ===========  =====  =====
+tt      23.1   3.4          -26.5        7.9    5.8
+ss      21.9   47.6         -75.9        -5.3   -32.0
+ff      9.3    -25.4        41.1         9.9    50.3
+======  =====  ===========  ===========  =====  =====
+
+Three things set these minima, and none of them is the held value itself.
+
+- The PMOS cascodes leave saturation 0.2 to 0.3 ns after the window closes, not at the end of
+  the integration. In the scratch run at tt the NMOS half of B's window switch turns off first
+  (swb falls from 136.35 to 136.41 ns), then the PMOS half (swbb rises from 136.41 to 136.50 ns),
+  and the dump switch closes only from 136.53 to 136.60 ns. In between, the Gm output node (about
+  150 fF) is on its own and takes the PMOS switch's channel charge, which is largest on the high
+  output. The high output rose from 0.913 V at the close to 0.965 V at tt, from 0.916 to 0.955 V
+  at ss and from 0.918 to 0.973 V at ff. The NMOS half pulls the low output down by 15 to 25 mV
+  in the same way, which sets the NMOS cascodes' minimum.
+- The buffer sinks reach their minimum at the start of the reset, when the pull-down pulse
+  (about 1 ns) takes the low output down while its gate is still low: to 0.136 V at tt and
+  0.071 V at ss.
+- The models' Vdsat does not fall below about 85 mV at ss, 105 mV at tt and 125 mV at ff, however
+  deep in weak inversion a device is (diode-connected devices at 36 and 66 uA, widths from 20
+  to 1800 um). Widening a cascode therefore buys 10 to 20 mV at most, and the loads, whose density
+  is fixed by the vbp mirror, buy nothing.
+
+Attempts, each a scratch run of the short bench:
+
+1. NMOS cascodes 40 um, PMOS cascodes 80 um, pull-down 1 um. The cascode gate replicas stayed
+   at the old density, so the wider devices' lower Vgs moved their sources: at tt the input
+   margin rose to 52.2 mV while the NMOS cascodes fell to -9.8 mV and the PMOS cascodes to
+   -38.5 mV. The 1 um pull-down cleared the sinks (13.1 mV at ss), but it no longer took the
+   low output below its final value within the pulse, and at ss the low output was still
+   79 mV above its final value 2.5 ns into the hold.
+2. Replicas at the cascodes' density (XM21 and XM23 4 um): tt 17.9, 18.0, -0.2, 13.9 and
+   72.2 mV (input, NMOS cascode, PMOS cascode, load, sink); ff 5.8, -13.8, 72.3, 14.2 and
+   147.9 mV. At tt the ceiling was short, at ff the floor, so no single shift of VCMO helped.
+3. vcp nearer VDD (XR4 31.6 um, the loads' margin traded to the PMOS cascodes), NMOS cascodes
+   80 um and VCMO 4 mV lower: tt 20.3, 28.6, 5.7, 3.4 and 75.7 mV; ff 8.9, -1.5, 78.7, 2.1
+   and 152.8 mV; ss 17.0, 65.3, -57.4, -2.5 and 3.4 mV.
+4. VCMO steeper against VDD (below) and a 2.5 um pull-down: tt 20.0, 28.8, 5.7, 3.3 and
+   18.6 mV; ss 16.5, 66.9, -51.6, -1.4 and -29.2 mV. The signoff run of this version at tt gave
+   19.7, 31.8, 5.1, 3.2 and 19.9 mV, but the cmfb bench at the crossed corners gave a load
+   margin of -6.9 mV at ss, 1.08 V, 85 C and -0.9 mV at ss, -40 C with fast passives, and an
+   NMOS cascode margin of -1.35 mV at ff, 1.08 V, 85 C with slow passives, at zero input.
+5. PMOS cascodes 120 um (XM23 6 um), which gave back the loads' margin (XR4 33.6 um), and NMOS
+   cascodes 120 um at L 0.5 um (XM21 11 um). Every crossed corner held at zero input, but
+   the stream bench at tt read carry_previous_window 3.44 mV against 2.56 mV before. The NMOS
+   cascode sources are the slowest pole after the squarer, and in weak inversion a wider device
+   adds capacitance there without adding transconductance.
+
+The design now has NMOS cascodes of 60 um at L 0.3 um (with 8.7 um degeneration halves the
+stream bench at tt read carry_previous_window 2.54 mV), PMOS cascodes of 120 um at L 0.3 um,
+replicas at their density, vcp for about 15 mV of load margin at zero input, degeneration
+halves of 9 um (full scale fell with the added drain capacitance) and a 2.5 um pull-down. The pull-down is a compromise: at tt a 3 um one left the
+sinks 4.2 mV, a 2 um one 35.5 mV, but the 2 um one ended its pulse at the low output's final
+value, and the output then fell for 3.5 ns.
+
+VCMO was made to rise faster with VDD. XM31 now feeds cmref 1.5 uA less than XM26 draws, so
+XR5 carries part of the bias current as well as the PTAT current, and XR5 is 102 um. VCMO is
+0.685 V at ss, 0.705 V at tt and 0.739 V at ff (operating point of the bias block, against
+0.695, 0.710 and 0.737 V before). The lower VCMO at ss and tt gives the PMOS cascodes room,
+and the higher one at ff gives it to the NMOS cascodes, whose floor rises with temperature.
+At ss it stays above 0.68 V, below which the transmission gates of the pairs conduct too
+little.
+
+With the design as committed, signoff sim (schematic core, extracted pair) gave:
+
+=====================  =======  =======  =======
+Figure                 tt       ss       ff
+=====================  =======  =======  =======
+margin_input_mv        14.9     7.7      6.4
+margin_ncascode_mv     38.6     80.2     9.2
+margin_pcascode_mv     2.8      -52.4    67.6
+margin_load_mv         12.5     5.5      11.9
+margin_sink_mv         20.8     -25.9    73.6
+over_full_scale_mv     83.2     84.9     75.6
+square_law_error_pct   6.75     9.45     7.40
+=====================  =======  =======  =======
+
+The cmfb bench gave phase margins of 78.8, 90.6 and 68.8 degrees at tt, ss and ff and 85.1,
+75.4, 70.9 and 87.7 degrees at the crossed corners (ss_cold_bcs, ff_hot_low_wcs, ff_cold_high,
+ss_hot), whose least zero-input margins are load 6.3 mV, NMOS cascode 2.4 mV, load 32.6 mV and
+load 2.3 mV. The stream bench gave full_scale_mv 273.7 to 274.4 at tt (277.8 before) and 295.8
+to 300.0 at ss (302 before), carry_previous_window 2.47 mV at tt, and memory_same_output,
+zero_after_full and first_reading within 0.18 mV at both. The noise bench gave held_noise_mv
+0.590, 0.510 and 0.672 at tt, ss and ff, droop at ff gave droop_mv 0.088 and settle_mv -1.19,
+and the power bench 3.19 mW at tt. Full scale at tt is now 3.7 mV above its lower limit, and
+over_full_scale at ff 0.6 mV above its own.
+
+The wider PMOS cascodes cost carry at ss: carry_previous_window is 7.91 mV there (stream,
+signoff sim) against 6.45 mV before. A scratch stream at ss with the PMOS cascodes back at
+40 um read 6.19 mV, and one with 120 um at L 0.13 um 8.72 mV, so the capacitance of the PMOS
+cascode sources, and not their gate area alone, sets it.
+
+At ss the window is still about 80 mV short: the PMOS cascodes need 52 mV and the sinks 26 mV.
+The switch charge above is 40 mV of it. The rest needs a smaller full scale at ss (a squarer
+gain flat over temperature), or a Gm output node that the window switch cannot kick, for
+example a dump switch that closes before the window switch opens, or a window switch whose
+halves carry equal channel charge.
