@@ -13,9 +13,8 @@ XM4 outn vbn vss vss sg13_lv_nmos w=120u l=2u ng=12 as=20.3p ad=17.4p ps=144.06u
 
 * PULL-DOWN
 * Strong enough that a 400 ps pulse takes both outputs below their final values at tt and ff, so
-* both settle upward. It is no stronger, because the follower then holds the low output during the
-* pulse only about 45 mV (tt) below its final value, which the sink's margin needs at the start of
-* the reset.
+* both settle upward. It is no stronger, because the reset pulse pulls the low output down before
+* its gate has risen (to 0.15 V at tt past full scale), and the sinks must stay saturated there.
 XM5 outp pd vss vss sg13_lv_nmos w=2.5u l=0.13u as=0.725p ad=0.725p ps=5.58u pd=5.58u
 XM6 outn pd vss vss sg13_lv_nmos w=2.5u l=0.13u as=0.725p ad=0.725p ps=5.58u pd=5.58u
 
