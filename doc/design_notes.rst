@@ -154,7 +154,220 @@ the same DC runs and in a 4 GHz transient of the squarer alone:
   sources, the 4 GHz full scale of the squarer falls from 61.6 to 43.7 mV (64.7 mV at 1 GHz)
   and its square-law error rises to 11%.
 
-None of these holds offset, linearity and flatness together, so the squarer is unchanged.
+None of these held offset, linearity and flatness together.
+
+The next runs looked at how closely the triode drain follows the gate. Each follower
+sets its triode device's Vds to the gate voltage less its own Vgs. Linearised at the
+source node, the slope of Vds against the gate is g = (gm_f - gm_t) / (gm_f + gds_t), with
+gm_f the follower's transconductance and gm_t and gds_t those of the triode device. An
+operating point of the old quad at tt gave 3.1, 1.9 and 0.6 mS per branch, and a DC sweep
+in test mode gave g = 0.27, so most of the gate swing never reached the drain. The
+squared signal grows with g and the triode's mismatch current does not. A larger g needs
+the followers nearer weak inversion and the triode at a larger overdrive, with its Vds
+kept low. With the two gates tied, that takes a triode threshold below the followers'.
+
+We tried the following, in the DC mismatch run (40 samples at tt, the squarer's own
+share) and in the same 4 GHz transient and input-node AC runs as above:
+
+- More current at the same gate area (reference 60 to 120 uA, followers one to two
+  times as wide). g rose to 0.29 to 0.41, but the followers went up in overdrive, the
+  triode Vds rose with them (0.13 to 0.19 V), and the offset went from 64 mV to 68 to
+  102 mV.
+- Triode gates on their own coupling capacitors, biased 80 or 150 mV above X through an
+  ideal shift in the scratch deck. This gave 61 mV at the old Vds of 0.12 V, and 42 to
+  49 mV at 0.09 to 0.11 V with 6.6 to 7.9% compression at 177 mV DC. It needs a second
+  bias and test path, and was not taken further.
+- A longer triode under L 0.13 um followers. The kit's threshold falls with length
+  (0.446 V at L 0.13 um, 0.389 V at 0.18 um, 0.342 V at 0.25 um and 0.308 V at 0.35 um,
+  W 3 um, Vds 0.1 V, tt), which gives the shift without a second gate node.
+
+The longer triode with the followers' current and width set again gave these at tt
+(reference current in uA, g from the DC sweep, Vds/Vdsat of the triode at zero input,
+squarer offset as three sigma at the held output, compression at 177 mV DC, input-node
+droop from 3 to 5 GHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Triode W/L (um)
+     - Follower W per branch (um)
+     - Reference
+     - g
+     - Vds/Vdsat
+     - Offset (mV)
+     - Compression
+     - Droop (dB)
+   * - 12/0.13 (old quad)
+     - 40
+     - 40
+     - 0.27
+     - 0.62
+     - 64
+     - 6.4%
+     - 0.58
+   * - 12/0.25
+     - 40
+     - 40
+     - 0.35
+     - 0.38
+     - 31
+     - 10.8%
+     - 1.00
+   * - 12/0.25
+     - 40
+     - 80
+     - 0.39
+     - 0.43
+     - 42
+     - 7.2%
+     - 1.01
+   * - 6/0.25
+     - 40
+     - 40
+     - 0.46
+     - 0.54
+     - 56
+     - 7.6%
+     - 0.54
+   * - 12/0.25
+     - 24
+     - 60
+     - 0.32
+     - 0.31
+     - 46
+     - 4.0%
+     - 0.84
+   * - 10/0.25
+     - 32
+     - 60
+     - 0.38
+     - 0.41
+     - 44
+     - 7.4%
+     - 0.76
+   * - 12/0.22
+     - 32
+     - 60
+     - 0.34
+     - 0.38
+     - 40
+     - 8.4%
+     - 0.83
+   * - 12/0.25, followers at L 0.18
+     - 32
+     - 60
+     - 0.34
+     - 0.47
+     - 38
+     - 10.2%
+     - 0.97
+   * - 12/0.35
+     - 80
+     - 80
+     - 0.49
+     - 0.51
+     - 31
+     - 7.4%
+     - 1.85
+   * - 12/0.25 (taken)
+     - 32
+     - 60
+     - 0.35
+     - 0.36
+     - 40
+     - 6.9%
+     - 0.92
+
+Below about 40 mV the followers take over. With the triode deep in triode its output
+conductance is larger, so a follower's threshold error moves more current. In runs of the
+taken variant with mismatch on one group at a time, the followers gave 40 mV, the triode
+quad 31 mV and the loads 12 mV (15, 85 and 8 mV for the old quad), and a wider follower
+loads the gates more than it returns.
+
+The taken variant has the triode at 12/0.25 um, 32 um of followers per branch and a
+60 uA reference, so the quad draws 1.16 mA against 0.78 mA. With 100 samples at tt the
+squarer's share is 37 to 38 mV against 61.6 mV for the old quad, and at ss (40 samples)
+34.0 mV against 58.2 mV. The costs in the squarer's own runs:
+
+- compression at 177 mV DC of 6.9% at tt and 9.1% at ss (6.4% and 7.6% before);
+- 4 GHz square-law error of the squarer alone of 8.0% at tt and 10.9% at ss (7.5% and
+  10.5%);
+- input-node droop from 3 to 5 GHz of 0.92 dB at tt and 0.96 dB at ss (0.58 dB at tt);
+- a DC full scale 28% higher at ss than at tt (17% before);
+- an output common mode that rises with the signal. With the Gm outputs held, a 290 mV
+  burst at 4 GHz lifted it by 26 mV at tt and 40 mV at ss, where the old quad's fell by
+  10 mV at tt and rose by 6 mV at ss.
+
+The rise of the common mode took the Gm input pair out of saturation. The first
+dynamic_range run (signoff sim, tt, loads at two full branches) read margin_input at
+-14.0 mV, and the stream run at tt gave vr_shift_mv 19.2 mV, against 8.3 mV with the old
+quad in a scratch copy of the same deck. The loads were therefore cut to 22 of 24 fingers a side, which puts the outputs
+about 30 mV below VR at zero input. In the squarer's own run this raised the input pair's
+least margin at a 290 mV burst from -5.0 to 17.8 mV at tt and from -6.3 to 13.2 mV at ss,
+and lowered the Gm tails' margin at zero input from 51.9 to 27.4 mV at tt and from 40.7 to
+18.5 mV at ss (old quad 45.5 and 35.7 mV). RL went from 2.6 to 2.87 um for full scale.
+
+The channel runs of the committed squarer (signoff sim, schematic, tt unless stated) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - New squarer
+     - Old squarer
+   * - offset, 30 samples
+     - offset_a, offset_b
+     - 47.4, 48.4 mV
+     - 92.5, 90.2 mV
+   * - offset, 30 samples, ss
+     - offset_a, offset_b
+     - 49.9, 51.1 mV
+     - 92.1, 90.1 mV
+   * - stream
+     - full_scale_mv
+     - 296.2 mV
+     - 278.5 mV
+   * - stream
+     - vr_shift_mv
+     - 22.6 mV
+     - 8.3 mV
+   * - stream
+     - zero_after_other_full_mv
+     - 2.79 mV
+     - 2.58 mV
+   * - dynamic_range
+     - square_law_error_pct
+     - 7.38%
+     - 6.75%
+   * - dynamic_range
+     - margin_input_mv
+     - 9.0 mV
+     - met
+   * - dynamic_range
+     - margin_ncascode_mv, margin_pcascode_mv
+     - -4.9, -34.5 mV
+     - -25.9, -61.5 mV
+   * - dynamic_range
+     - margin_sink_mv
+     - 2.1 mV
+     - -1.5 mV
+   * - dynamic_range
+     - margin_triode_mv
+     - -50.4 mV
+     - -140 mV
+   * - band
+     - flatness_db
+     - 1.51 dB
+     - 1.23 to 1.33 dB
+
+The old squarer's stream figures come from the scratch copy of the deck above, and its other
+figures are those recorded before this change. The band run was made before the loads were cut to 22
+fingers, which does not touch the input node. The triode margin is still negative because
+the cross-coupled devices (XM2, XM4) leave triode where their gate falls and their
+follower lifts the drain, at the peaks of a burst past full scale. In the squarer's own run
+the margin was -19 mV at a 250 mV burst and -52 mV at 290 mV (tt), and -79 mV at 290 mV at ss.
+It would need more triode overdrive at the same Vds, which costs gate area or offset.
 
 First reading after a reset in mid-stream
 -----------------------------------------
