@@ -369,6 +369,14 @@ follower lifts the drain, at the peaks of a burst past full scale. In the square
 the margin was -19 mV at a 250 mV burst and -52 mV at 290 mV (tt), and -79 mV at 290 mV at ss.
 It would need more triode overdrive at the same Vds, which costs gate area or offset.
 
+The longer triode makes the squarer's gain move more with temperature. The stream run at ss
+gave full_scale_mv 356.3 mV, 1.20 times its tt figure, where the old squarer gave 303.2 mV
+in a scratch copy of the ss deck, 1.09 times its own tt figure of 278.5 mV. The Gm swing at
+ss loses margin with it. In the same two runs the margins at a 250 mV burst at ss were
+-64.4 against -43.9 mV (PMOS cascodes), -26.3 against -16.0 mV (buffer sinks) and -1.1
+against 2.9 mV (loads), with margin_input at 21.5 against 38.1 mV. A squarer bias that
+follows the mobility, as the plan proposes, is the next step for this.
+
 First reading after a reset in mid-stream
 -----------------------------------------
 
