@@ -113,7 +113,7 @@ its best figure.
 Offset
 ------
 
-The offset rows read 105 to 108 mV (|mean| plus three sigma, 30 samples at tt) against
+The offset rows read 105 to 108 mV (the absolute mean plus three sigma, 30 samples at tt) against
 75 mV, and 90 to 93 mV at tt and ss once the reset pull-down had been lengthened (see the note on the memory of an output at ss). Outputs A and B move together in every sample, so the offset is in the squarer or
 the Gm cell. In the sample with the largest reading the squarer's differential output at
 zero input was 13.4 mV, about 40 uA of imbalance in RL, which accounts for nearly all of
