@@ -32,7 +32,7 @@ Xbias2 ibias2 vbn2 vtn2 vbp2 vcp2 vcn2 vr2 vcmo2 vdd 0 bias
 Rs2p rf2p 0 100
 Rs2n rf2n 0 100
 Xsq2 rf2p rf2n tp2 tn2 sq2p sq2n x2 vr2 vbn2 0 vdd vdd 0 squarer
-Xgm2 sq2p sq2n g2p g2n vcmo2 vr2 vbn2 vdd 0 vtn2 vbp2 vcp2 vcn2 g2p g2n gm_cell
+Xgm2 sq2p sq2n g2p g2n vcmo2 vr2 vbn2 vdd 0 vtn2 vbp2 vcp2 vcn2 g2p g2n g2d1 g2d2 gm_cell
 Xpa2 g2p g2n h2p h2n vcmo2 w2 w2b h2 h2b r2 r2b vdd 0 cap_pair
 Xpb2 g2p g2n hb2p hb2n vcmo2 0 vdd vdd 0 vdd 0 vdd 0 cap_pair
 Xpd2 g2p g2n vcmo2 vcmo2 vcmo2 0 vdd vdd 0 vdd 0 vdd 0 cap_pair

@@ -20,3 +20,8 @@ Cap outap 0 1p
 Can outan 0 1p
 Cbp outbp 0 1p
 Cbn outbn 0 1p
+
+* OPERATING POINT
+* A starting point near the solution at ss, where gmin and source stepping alone do not reach it
+.nodeset v(xch.x)=0.68 v(xch.vr)=0.586 v(xch.vcmo)=0.686 v(xch.sqp)=0.577 v(xch.sqn)=0.577
+.nodeset v(xch.gp)=0.698 v(xch.gn)=0.698 v(xch.vbp)=0.634 v(xch.vcn)=0.689 v(xch.vcp)=0.49
