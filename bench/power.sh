@@ -39,7 +39,9 @@ start=$SECONDS
 echo "power: the channel run took $((SECONDS - start)) s" >&2
 # A file that ngspice can't open, or a cosimulation whose ports don't match,
 # is only a message in its log, and the run goes on without the sequencer.
-broken='^error|failed|too small|aborted|fatal|unable to open|mismatched'
+# Gmin and source stepping may fail before the transient start finds the
+# operating point; that start failing, or a failed measure, voids the run.
+broken='^error|failed!|op failed|too small|aborted|fatal|unable to open|mismatched'
 if grep -qiE "$broken" "$work/power_channel.log"; then
   echo "power: the channel run failed, see $work/power_channel.log" >&2
   grep -iE "$broken" "$work/power_channel.log" | head -n 5 >&2
