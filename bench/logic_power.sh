@@ -57,7 +57,7 @@ vhigh high 0 PWL(0 0 1n {vdd})
 
 xsequencer clk rst_n low low low low low low low low low low high high
 + low low high high low low low low low low
-+ win_a win_b rst_a rst_b test_en valid_a valid_b vdd 0 sequencer
++ win_a win_b rst_a rst_b test_en valid_a valid_b abut_idle vdd 0 sequencer
 
 * SWITCH DRIVER INPUTS
 * The load inverters have their own supply, so that only their gates load
@@ -74,6 +74,7 @@ xload_rst_b rst_b vdriver driver_input
 xload_test test_en vdriver driver_input
 xload_valid_a valid_a vdriver driver_input
 xload_valid_b valid_b vdriver driver_input
+xload_abut_idle abut_idle vdriver driver_input
 
 .control
 set num_threads=1

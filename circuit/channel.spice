@@ -1,4 +1,4 @@
-.subckt channel rfp rfn tp tn ibias wa wb ra rb test outap outan outbp outbn vdd vss
+.subckt channel rfp rfn tp tn ibias wa wb ra rb test abut outap outan outbp outbn vdd vss
 
 * SIGNAL PATH
 Xsq rfp rfn tp tn sqp sqn x vr vbn tst tstb vdd vss squarer
@@ -18,5 +18,5 @@ Xbb hbp hbn outbp outbn pdb vbn vdd vss sf_buffer
 * BIAS AND DRIVERS
 Xbias ibias vbn vtn vbp vcp vcn vr vcmo vdd vss bias
 Xdrv wa wb ra rb test gp gn sqp sqn gd1 gd2 swa swab sha shab sra srab swb swbb shb shbb srb srbb
-+ swd swdb pda pdb tst tstb vdd vss switch_driver
++ swd swdb pda pdb tst tstb abut vdd vss switch_driver
 .ends channel

@@ -102,13 +102,20 @@ Xd7 d6 d7 vdd vss sd_slow
 Xn a d7 yb vdd vss sd_nand2
 .ends sd_edge_long
 
+* gate load alone, the gates of an NMOS and a PMOS with their channels tied to the rails
+.subckt sd_load a vdd vss wn=1u wp=2u
+XMn vss a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*wn+0.68u} pd={2*wn+0.68u}
+XMp vdd a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*wp+0.68u} pd={2*wp+0.68u}
+.ends sd_load
+
 * ONE PAIR
 * Every edge follows the sequencer's own edge by two gates, so each edge of W, R and the pull-downs
 * comes one latency L_d after its clock edge (H a few stages later, as it must follow W): a window
 * integrates for WLEN cycles and the hold keeps its full 2S - WLEN - 1 cycles. W opens only once the other pair's window has been shut
 * for the equalising gap (okn high), so only an abutting window gives up the gap, from its start.
-* H opens with the request and shuts once W is off. recn is low while W is on and for the gap after.
-.subckt sd_pair win rst okn w wb h hb r rb pd wonb wonbd recn vdd vss
+* H opens with the request and shuts once W is off. recn is low while W is on or idleb is low, and
+* for the gap after.
+.subckt sd_pair win rst okn idleb w wb h hb r rb pd wonb wonbd recn vdd vss
 * wonb drives the window gate, von and the dump pair's decode, so that W follows the request within
 * two stages and the dump pair lets go of the Gm output a stage after W takes it; a small copy,
 * wonbd, decodes the equaliser
@@ -129,12 +136,14 @@ Xbr rstb r vdd vss sd_drv
 Xir2 rst rb vdd vss sd_rdrv
 
 * RECENT WINDOW
+* on stands for W, and for the other pair's window that abut_idle stands in for
+Xon wonb idleb on vdd vss sd_nand2
 * von delayed by four small and four slow inverters (and six more on the way to the other pair's
 * okn) sets the equalising gap between abutting windows: about 1.16 ns at tt, 1.58 ns at ss and
 * 0.94 ns at ff from the closing W to the opening one. The PMOS cascode sources of the Gm cell, which the equaliser cannot reach, keep a share of
 * the closing symbol with a time constant of about 0.45 ns, and the CMFB's sense followers one of
 * about 0.15 ns; the gap lets both run out into the dump pair before the next window opens.
-Xg1 von g1 vdd vss sd_inv
+Xg1 on g1 vdd vss sd_inv
 Xg2 g1 g2 vdd vss sd_inv
 Xg3 g2 g3 vdd vss sd_inv
 Xg4 g3 g4x vdd vss sd_inv
@@ -142,7 +151,7 @@ Xg5 g4x g5 vdd vss sd_slow
 Xg6 g5 g6 vdd vss sd_slow
 Xg7 g6 g7 vdd vss sd_slow
 Xg8 g7 g4 vdd vss sd_slow
-Xgn von g4 recn vdd vss sd_nor2
+Xgn on g4 recn vdd vss sd_nor2
 
 * PULL-DOWN PULSES
 * at the start of the hold and of the reset, so both buffer outputs settle upward; the reset pulse
@@ -153,13 +162,13 @@ Xpn hpb rpb pd vdd vss sd_nand2
 .ends sd_pair
 
 .subckt switch_driver wa wb ra rb test gp gn sqp sqn d1 d2 swa swab sha shab sra srab swb swbb shb shbb
-+ srb srbb swd swdb pda pdb tst tstb vdd vss
++ srb srbb swd swdb pda pdb tst tstb abut vdd vss
 
 * PAIRS A AND B
 * each pair's window waits for the other's recent flag, passed through six inverters so that the
 * equaliser is off before the opening W turns on
-Xa wa ra okb swa swab sha shab sra srab pda wonba wonbda recna vdd vss sd_pair
-Xb wb rb oka swb swbb shb shbb srb srbb pdb wonbb wonbdb recnb vdd vss sd_pair
+Xa wa ra okb vdd swa swab sha shab sra srab pda wonba wonbda recna vdd vss sd_pair
+Xb wb rb oka idleb swb swbb shb shbb srb srbb pdb wonbb wonbdb recnb vdd vss sd_pair
 Xoa1 recna oa1 vdd vss sd_inv
 Xoa2 oa1 oa2 vdd vss sd_inv
 Xoa3 oa2 oa3 vdd vss sd_inv
@@ -172,6 +181,16 @@ Xob3 ob2 ob3 vdd vss sd_inv
 Xob4 ob3 ob4 vdd vss sd_inv
 Xob5 ob4 ob5 vdd vss sd_inv
 Xob6 ob5 okb vdd vss sd_inv
+
+* WINDOW STAND-IN
+* abut_idle is high while the windows abut (WLEN = S) and neither is open, and falls as A's window
+* after a reset or idle cycles is requested. It enters B's recent flag as a closing B window would,
+* so that this window waits out the same gap, with the equaliser on, as every later one. Its gate
+* copies the window NAND, and the loads copy those of a window input and of wonb, so that its edge
+* keeps pace with a closing window's at every corner.
+Xin abut vdd idleb vdd vss sd_nand2x
+Xinl abut vdd vss sd_load wn=4u wp=8u
+Xidl idleb vdd vss sd_load wn=7u wp=12u
 
 * DUMP PAIR
 * on whenever neither window is

@@ -707,3 +707,67 @@ same 22 to 63 ps. At ss, where the reset only just clears the buffer gate (see t
 output at ss), memory_same_output and zero_after_full moved from -0.019 and -0.010 mV to -0.139 and
 -0.147 mV (stream, limit 0.3 mV); at tt and ff they moved by under 0.02 mV. A reset stage skewed
 less (the ss delay is about three times the ff one) would give back part of it.
+
+A first window at WLEN = S that follows no window
+-------------------------------------------------
+
+After a reset, or after the idle cycles that a change of WSTART or SLEN inserts, A's first window
+at WLEN = S abuts no window. The drivers opened it at once, so it integrated the whole 30 ns with
+the path already carrying the symbol's current, while every abutting window after it gave up the
+equalising gap and the path's refill after the equaliser. The reset bench read 18.2 mV on A and
+1.79 mV on B at tt (reading_after_reset).
+
+Fix: the sequencer has a registered output, abut_idle, that is high while the pins in force give
+WLEN = S and neither window is open. It takes the pins in force from the wrap, a cycle before
+test_en does, so it is high at least in the reset cycle before such a window, and it falls at the
+edge where that window is requested. In steady running at WLEN = S one window is always open, so
+abut_idle stays low and the abutting windows keep their timing. At WLEN < S it is never high.
+The rule does not depend on MODE, because the drivers give the gap to every abutting window.
+
+  =========  ======  ==========================================================
+  output     reset   high while
+  =========  ======  ==========================================================
+  abut_idle  0       WLEN = S in force (S = 12, WLEN = 12), win_a and win_b low
+  =========  ======  ==========================================================
+
+In the drivers, abut_idle stands in for a closing window of B: it enters B's recent flag through a
+NAND with B's window-on signal. While it is high, A's window is held off and the equaliser is on
+(the dump pair has the Gm output). When it falls, A's window waits out the same gap as after a
+closing B window, and the equaliser lets go at the same point. Its input gate is a copy of the
+window NAND, and gate loads (sd_load) make its input and output look like a window input and a
+window NAND output, so its edge follows the clock as a closing window's does at every corner. The
+cosimulated output therefore uses the window outputs' 37 fF Liberty delay.
+
+The sequencer testbench checks abut_idle in every cycle against the pins in force from the edge
+where rst_a rises, allows it to be low only before the first window after a release, and requires
+it high in the cycle before every A window at WLEN = S that follows no B window (26 such windows
+in the run). Four mutations of the RTL (no open_a term, no started term, the registered windows in
+place of open_a and open_b, and abut low in test mode) each gave failures.
+
+Timing, from a scratch deck of the cosimulated sequencer and the drivers into the three capacitor
+pairs, with the signal path's nodes held at 0.7 V (edge to W through vdd/2, A's first window after
+the release against A's second, which abuts B's):
+
+  ======  ===========  ============  ==========
+  corner  first        second        difference
+  ======  ===========  ============  ==========
+  tt      1.580 ns     1.585 ns      -4.7 ps
+  ss      2.238 ns     2.229 ns      +9.0 ps
+  ff      1.245 ns     1.243 ns      +2.0 ps
+  ======  ===========  ============  ==========
+
+Results (signoff sim reset, schematic): the first full-scale reading after the reset less the
+second is 0.678 mV on A and 1.755 mV on B at tt, 0.177 and 0.971 mV at ss, 1.380 and 2.130 mV at
+ff (full scale 268.6 mV at tt, 274.5 mV at ss and 251.8 mV at ff). A at tt and ff and B at every corner still miss
+0.3 mV. What is left is no longer the window's timing, which matches within 9 ps. B's first window
+abuts A's and was never changed. The plates' start after a long reset against the one reset cycle
+in the stream (see the first reading after a reset in mid-stream) is the cause that remains on
+record, and it sits in the pairs, the buffers and VCMO.
+
+The abutting windows keep their timing. Against the committed drivers, run as a scratch copy of the
+stream deck at tt, the stream (signoff sim, schematic, tt) moved by at most 0.23 mV: full scale
+269.19 and 269.48 mV on A and B (268.96 and 269.38 mV before), carry_previous_window 0.136 and
+0.132 mV (0.132 and 0.127), zero_before_other_full 0.024 and 0.013 mV (0.019 and 0.010),
+first_reading -0.021 and -0.005 mV (-0.009 and -0.013), and the memory rows within 0.004 mV.
+full_scale_typical (270 mV at least) misses at tt in both runs. test_inl at tt, where no window
+abuts another, reads an INL of 2.76 mV and windows of 7.504, 14.999, 22.500 and 30.002 ns.

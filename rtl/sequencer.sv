@@ -14,7 +14,8 @@ module sequencer (
   output logic       rst_b,
   output logic       test_en,
   output logic       valid_a,
-  output logic       valid_b
+  output logic       valid_b,
+  output logic       abut_idle
 );
 
   // RESET RELEASE
@@ -207,6 +208,12 @@ module sequencer (
       done_b <= done_b || open_b;
     end
 
+  // WLEN equals S only at S = 12, because the clamps keep S at 12 or more
+  // and WLEN at 12 or less. The pins in force hold their reset codes until
+  // the first edge after release, so abut waits for started.
+  logic abut;
+
+  assign abut    = started && (last == {4'd0, window});
   assign open_a  = start_a_late || (owner_a && remaining != 4'd0);
   assign open_b  = start_b_late || (!owner_a && remaining != 4'd0);
   assign clear_a = !active_late || wrap_late;
@@ -214,24 +221,31 @@ module sequencer (
 
   // OUTPUTS
   // Each pair is held in reset until its first window, so a valid cannot
-  // rise before the pair has integrated.
+  // rise before the pair has integrated. abut_idle stands in for a closing
+  // window before a window that abuts none (after reset or idle cycles at
+  // WLEN = S), so that the drivers give that window the same equalising gap
+  // as the abutting ones after it. It takes the pins in force from the wrap,
+  // a cycle ahead of test_en, to be high in the reset cycle before such a
+  // window.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      win_a   <= 1'b0;
-      win_b   <= 1'b0;
-      rst_a   <= 1'b1;
-      rst_b   <= 1'b1;
-      test_en <= 1'b0;
-      valid_a <= 1'b0;
-      valid_b <= 1'b0;
+      win_a     <= 1'b0;
+      win_b     <= 1'b0;
+      rst_a     <= 1'b1;
+      rst_b     <= 1'b1;
+      test_en   <= 1'b0;
+      valid_a   <= 1'b0;
+      valid_b   <= 1'b0;
+      abut_idle <= 1'b0;
     end else begin
-      win_a   <= open_a;
-      win_b   <= open_b;
-      rst_a   <= clear_a;
-      rst_b   <= clear_b;
-      test_en <= test_late;
-      valid_a <= !open_a && !clear_a && !win_a;
-      valid_b <= !open_b && !clear_b && !win_b;
+      win_a     <= open_a;
+      win_b     <= open_b;
+      rst_a     <= clear_a;
+      rst_b     <= clear_b;
+      test_en   <= test_late;
+      valid_a   <= !open_a && !clear_a && !win_a;
+      valid_b   <= !open_b && !clear_b && !win_b;
+      abut_idle <= abut && !open_a && !open_b;
     end
 
 endmodule

@@ -12,8 +12,8 @@ Rrst rsts rstn 1k
 
 * DEVICE UNDER TEST
 Xseq clk rstn ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 wl0 wl1 wl2 wl3 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 m0 m1
-+ wa wb ra rb test va vb vdd 0 seq_cosim
-Xch rfp rfn tp tn ibias wa wb ra rb test outap outan outbp outbn vdd 0 channel
++ wa wb ra rb test va vb abut vdd 0 seq_cosim
+Xch rfp rfn tp tn ibias wa wb ra rb test abut outap outan outbp outbn vdd 0 channel
 
 * ADC LOAD
 Cap outap 0 1p

@@ -1,7 +1,7 @@
 * SEQUENCER IN ICARUS
 * The bridges' thresholds and levels need .param vdd.
 .subckt seq_cosim clk rstn ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 wl0 wl1 wl2 wl3
-+ sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 m0 m1 wa wb ra rb test va vb vdd vss
++ sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 m0 m1 wa wb ra rb test va vb abut vdd vss
 
 * INPUT BRIDGES
 asense [%vd(clk vss) %vd(rstn vss) %vd(ws0 vss) %vd(ws1 vss) %vd(ws2 vss) %vd(ws3 vss)
@@ -14,11 +14,11 @@ asense [%vd(clk vss) %vd(rstn vss) %vd(ws0 vss) %vd(ws1 vss) %vd(ws2 vss) %vd(ws
 
 * LOGIC
 * The Icarus bridge takes each vector from its most significant bit, so the
-* lists run from din[23] (mode[1]) down to din[0] (clk), and from dout[6]
-* (valid_b) down to dout[0] (win_a).
+* lists run from din[23] (mode[1]) down to din[0] (clk), and from dout[7]
+* (abut_idle) down to dout[0] (win_a).
 alogic [dm1 dm0 dsl7 dsl6 dsl5 dsl4 dsl3 dsl2 dsl1 dsl0 dwl3 dwl2 dwl1 dwl0
 + dws7 dws6 dws5 dws4 dws3 dws2 dws1 dws0 drstn dclk]
-+ [dvb dva dtest drb dra dwb dwa] seq_logic
++ [dabut dvb dva dtest drb dra dwb dwa] seq_logic
 .model seq_logic d_cosim simulation="ivlng" delay={tcq_start}
 + sim_args=["$ROOT/build/sequencer/sequencer_cosim.vvp"]
 
@@ -27,7 +27,8 @@ alogic [dm1 dm0 dsl7 dsl6 dsl5 dsl4 dsl3 dsl2 dsl1 dsl0 dwl3 dwl2 dwl1 dwl0
 * carry its clock-to-output delay and edges from the kit's Liberty at each corner, for a clock
 * slew of 0.0966 ns (an index point, a buffered clock) and the load of what each output drives:
 * the switch driver's window input (32 fF) and reset input (34 fF), measured by .ac at tt, with
-* a few fF of wire, taken as 37 fF for both, and 10 fF for the test and valid outputs. In the
+* a few fF of wire, taken as 37 fF for both and for abut_idle (whose input copies a window input's
+* gates), and 10 fF for the test and valid outputs. In the
 * Liberty tables the load moves the start of an edge by under 6 ps and shows as a slower edge, so
 * the logic's delay is the mean start (the Liberty delay less half the edge) and each bridge
 * ramps over the Liberty 20-80% transition divided by 0.6. The window and reset outputs then
@@ -47,7 +48,7 @@ alogic [dm1 dm0 dsl7 dsl6 dsl5 dsl4 dsl3 dsl2 dsl1 dsl0 dwl3 dwl2 dwl1 dwl0
 .param tcq_d_fall={tcq_corner == 2 ? 330e-12 : (tcq_corner == 3 ? 136e-12 : 199e-12)}
 .param tcq_o_rise={tcq_corner == 2 ? 133e-12 : (tcq_corner == 3 ? 56e-12 : 86e-12)}
 .param tcq_o_fall={tcq_corner == 2 ? 110e-12 : (tcq_corner == 3 ? 46e-12 : 67e-12)}
-adrived [dwa dwb dra drb] [%vd(wa vss) %vd(wb vss) %vd(ra vss) %vd(rb vss)] seq_drive_d
+adrived [dwa dwb dra drb dabut] [%vd(wa vss) %vd(wb vss) %vd(ra vss) %vd(rb vss) %vd(abut vss)] seq_drive_d
 adriveo [dtest dva dvb] [%vd(test vss) %vd(va vss) %vd(vb vss)] seq_drive_o
 .model seq_drive_d dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={tcq_d_rise} t_fall={tcq_d_fall}
 .model seq_drive_o dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={tcq_o_rise} t_fall={tcq_o_fall}

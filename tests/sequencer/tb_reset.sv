@@ -9,21 +9,22 @@ module tb_reset;
   logic [3:0] wlen = 4'd5;
   logic [7:0] slen = 8'd20;
   logic [1:0] mode = 2'b01;
-  logic       win_a, win_b, rst_a, rst_b, test_en, valid_a, valid_b;
+  logic       win_a, win_b, rst_a, rst_b, test_en, valid_a, valid_b, abut_idle;
 
   sequencer dut (.*);
 
   always #1.25 if (clock_on) clk = ~clk;
 
-  logic [6:0] outputs;
-  logic [6:0] unknown = '0;
+  logic [7:0] outputs;
+  logic [7:0] unknown = '0;
   int samples = 0;
-  string names [7] = '{"win_a", "win_b", "rst_a", "rst_b", "test_en", "valid_a", "valid_b"};
+  string names [8] = '{"win_a", "win_b", "rst_a", "rst_b", "test_en", "valid_a", "valid_b",
+                       "abut_idle"};
 
-  assign outputs = {valid_b, valid_a, test_en, rst_b, rst_a, win_b, win_a};
+  assign outputs = {abut_idle, valid_b, valid_a, test_en, rst_b, rst_a, win_b, win_a};
 
   task automatic sample();
-    for (int i = 0; i < 7; i++)
+    for (int i = 0; i < 8; i++)
       if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown[i] = 1'b1;
     samples++;
   endtask
@@ -58,7 +59,7 @@ module tb_reset;
       sample();
     end
 
-    for (int i = 0; i < 7; i++)
+    for (int i = 0; i < 8; i++)
       if (unknown[i]) $display("%s was unknown in at least one sample", names[i]);
     $display("%0d samples taken", samples);
     $display("unknown_outputs = %0d", $countones(unknown));

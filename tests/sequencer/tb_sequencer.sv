@@ -8,7 +8,7 @@ module tb_sequencer;
   logic [3:0] wlen = 4'd12;
   logic [7:0] slen = 8'd12;
   logic [1:0] mode = 2'b00;
-  logic       win_a, win_b, rst_a, rst_b, test_en, valid_a, valid_b;
+  logic       win_a, win_b, rst_a, rst_b, test_en, valid_a, valid_b, abut_idle;
 
   sequencer dut (.*);
 
@@ -68,6 +68,8 @@ module tb_sequencer;
   int  last_start_a = -1;
   int  idle_run = 0;
   bit  started = 1'b0;
+  bit  previous_abut_idle = 1'b0;
+  int  lone_abutting = 0;           // abutting windows of A that followed no window
 
   task automatic capture_pins();
     pending_symbol = symbol_of(slen);
@@ -114,6 +116,12 @@ module tb_sequencer;
           else if (pending_symbol == frame_symbol && period != 2 * frame_symbol + shift)
             fail($sformatf("window of A %0d cycles after the last, grid needs %0d",
                            period, 2 * frame_symbol + shift));
+        end
+        // A window at WLEN = S that abuts none must follow a cycle of abut_idle.
+        if (pending_length == pending_symbol && !previous_win[1]) begin
+          lone_abutting++;
+          if (!previous_abut_idle)
+            fail("window of A at WLEN = S opened with no abut_idle in the cycle before");
         end
         frame_symbol = pending_symbol;
         frame_start  = pending_start;
@@ -173,11 +181,26 @@ module tb_sequencer;
     previous_rst[pair] = rst;
   endtask
 
+  // abut_idle follows the pins in force from the edge where rst_a rises. It
+  // may stay low until the sequencer has loaded the pins after a release.
+  task automatic check_abut_idle();
+    bit abutting = (pending_length == pending_symbol);
+    bit expected = abutting && !win_a && !win_b;
+
+    if (window_count[0] == 0 && !win_a) begin
+      if (abut_idle && !abutting) fail("abut_idle high before the first window with WLEN below S");
+    end else if (abut_idle !== expected) begin
+      fail($sformatf("abut_idle is %0b, WLEN %0d and S %0d in force with windows %0b%0b give %0b",
+                     abut_idle, pending_length, pending_symbol, win_a, win_b, expected));
+    end
+    previous_abut_idle = abut_idle;
+  endtask
+
   task automatic check_cycle();
     bit rise_a = rst_a && !previous_rst[0];
 
     // Reduction instead of $isunknown, which Icarus 13 misreads in an if.
-    if ((^{win_a, win_b, rst_a, rst_b, test_en, valid_a, valid_b}) === 1'bx)
+    if ((^{win_a, win_b, rst_a, rst_b, test_en, valid_a, valid_b, abut_idle}) === 1'bx)
       fail("unknown output");
     if (win_a && win_b) fail("windows of A and B overlap");
 
@@ -196,6 +219,7 @@ module tb_sequencer;
 
     if (rise_a) take_earlier_pins();
     if (rise_a && test_known) expected_test = pending_test;
+    check_abut_idle();
     remember_pins();
 
     idle_run++;
@@ -244,6 +268,7 @@ module tb_sequencer;
     hold_cycles   = '{-1, -1};
     previous_win  = '{0, 0};
     previous_rst  = '{1, 1};
+    previous_abut_idle = 1'b0;
     idle_run      = 0;
     last_pair     = -1;
     last_start_a  = -1;
@@ -365,12 +390,15 @@ module tb_sequencer;
         fail($sformatf("hold of %s at %0d cycles when the run ended, needs %0d",
                        pair_name(pair), hold_cycles[pair], hold_needed[pair]));
 
+    if (lone_abutting < 5)
+      fail($sformatf("only %0d windows at WLEN = S followed no window", lone_abutting));
     if (window_count[0] < 100 || window_count[1] < 100)
       fail($sformatf("only %0d windows of A and %0d of B since the last reset",
                      window_count[0], window_count[1]));
 
     $display("checked %0d windows of A and %0d of B after the last reset, %0d cycles in all",
              window_count[0], window_count[1], cycle);
+    $display("%0d windows at WLEN = S followed no window", lone_abutting);
     $display("failures = %0d", failures);
     $finish;
   end
