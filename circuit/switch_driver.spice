@@ -116,7 +116,7 @@ XMp vdd a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} p
 * H opens with the request and shuts once W is off. recn is low while W is on or idleb is low, and
 * for the gap after.
 .subckt sd_pair win rst okn idleb w wb h hb r rb pd wonb wonbd recn vdd vss
-* wonb drives the window gate, von and the dump pair's decode, so that W follows the request within
+* wonb drives the window gate, von, on and the dump pair's decode, so that W follows the request within
 * two stages and the dump pair lets go of the Gm output a stage after W takes it; a small copy,
 * wonbd, decodes the equaliser
 Xn win okn wonb vdd vss sd_nand2x
@@ -136,9 +136,11 @@ Xbr rstb r vdd vss sd_drv
 Xir2 rst rb vdd vss sd_rdrv
 
 * RECENT WINDOW
-* on stands for W, and for the other pair's window that abut_idle stands in for
+* on is high while W is on or idleb is low (abut_idle, standing in for a closing window of the
+* other pair); its gate load is part of the gap below
 Xon wonb idleb on vdd vss sd_nand2
-* von delayed by four small and four slow inverters (and six more on the way to the other pair's
+Xonl on vdd vss sd_load wn=1.5u wp=3u
+* on delayed by four small and four slow inverters (and six more on the way to the other pair's
 * okn) sets the equalising gap between abutting windows: about 1.16 ns at tt, 1.58 ns at ss and
 * 0.94 ns at ff from the closing W to the opening one. The PMOS cascode sources of the Gm cell, which the equaliser cannot reach, keep a share of
 * the closing symbol with a time constant of about 0.45 ns, and the CMFB's sense followers one of

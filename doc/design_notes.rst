@@ -731,12 +731,13 @@ The rule does not depend on MODE, because the drivers give the gap to every abut
   =========  ======  ==========================================================
 
 In the drivers, abut_idle stands in for a closing window of B: it enters B's recent flag through a
-NAND with B's window-on signal. While it is high, A's window is held off and the equaliser is on
-(the dump pair has the Gm output). When it falls, A's window waits out the same gap as after a
-closing B window, and the equaliser lets go at the same point. Its input gate is a copy of the
-window NAND, and gate loads (sd_load) make its input and output look like a window input and a
-window NAND output, so its edge follows the clock as a closing window's does at every corner. The
-cosimulated output therefore uses the window outputs' 37 fF Liberty delay.
+NAND (on) with B's window-on signal, which now starts the gap delay in place of von. While it is
+high, A's window is held off and the equaliser is on (the dump pair has the Gm output). When it
+falls, A's window waits out the same gap as after a closing B window, and the equaliser lets go at
+the same point. Its input gate is a copy of the window NAND, and gate loads (sd_load) make its
+input and output look like a window input and a window NAND output, so its edge follows the clock
+as a closing window's does at every corner. The cosimulated output therefore uses the window
+outputs' 37 fF Liberty delay.
 
 The sequencer testbench checks abut_idle in every cycle against the pins in force from the edge
 where rst_a rises, allows it to be low only before the first window after a release, and requires
@@ -744,30 +745,48 @@ it high in the cycle before every A window at WLEN = S that follows no B window 
 in the run). Four mutations of the RTL (no open_a term, no started term, the registered windows in
 place of open_a and open_b, and abut low in test mode) each gave failures.
 
-Timing, from a scratch deck of the cosimulated sequencer and the drivers into the three capacitor
-pairs, with the signal path's nodes held at 0.7 V (edge to W through vdd/2, A's first window after
-the release against A's second, which abuts B's):
+Timing was measured in a scratch deck of the cosimulated sequencer and the drivers into the three
+capacitor pairs, with the signal path's nodes held at 0.7 V. Each figure runs from the clock edge
+to W through vdd/2. The abutting windows are A's second window after the release and A's and B's
+others. Attempts:
 
-  ======  ===========  ============  ==========
-  corner  first        second        difference
-  ======  ===========  ============  ==========
-  tt      1.580 ns     1.585 ns      -4.7 ps
-  ss      2.238 ns     2.229 ns      +9.0 ps
-  ff      1.245 ns     1.243 ns      +2.0 ps
-  ======  ===========  ============  ==========
+- on driven by the NAND alone: A's first window opened 4.7 ps before its second at tt, 9.0 ps after
+  at ss and 2.0 ps after at ff, but on fell faster than von had, so every abutting window opened
+  about 20 ps earlier at tt (1.570 to 1.585 ns against 1.578 to 1.595 ns with the committed drivers
+  in the same deck) and W turned off 7 ps later, under the NAND's extra load. The stream at tt then
+  read full scale 0.23 mV higher (269.19 and 269.48 mV on A and B) and carry_previous_window
+  0.005 mV higher. Reset read 0.678 mV on A and 1.755 mV on B at tt, 0.177 and 0.971 mV at ss,
+  1.380 and 2.130 mV at ff.
+- on loaded by 4.5 um of gate (final): the gap from the closing W to the opening one is 1.162 ns at
+  tt (1.161 ns with the committed drivers), 1.583 ns at ss and 0.93 ns at ff.
 
-Results (signoff sim reset, schematic): the first full-scale reading after the reset less the
-second is 0.678 mV on A and 1.755 mV on B at tt, 0.177 and 0.971 mV at ss, 1.380 and 2.130 mV at
-ff (full scale 268.6 mV at tt, 274.5 mV at ss and 251.8 mV at ff). A at tt and ff and B at every corner still miss
-0.3 mV. What is left is no longer the window's timing, which matches within 9 ps. B's first window
-abuts A's and was never changed. The plates' start after a long reset against the one reset cycle
-in the stream (see the first reading after a reset in mid-stream) is the cause that remains on
-record, and it sits in the pairs, the buffers and VCMO.
+Final drivers:
+
+  ======  ===========  ==================  ==========
+  corner  first        abutting            difference
+  ======  ===========  ==================  ==========
+  tt      1.594 ns     1.591 to 1.602 ns   -7.9 ps
+  ss      2.259 ns     2.258 to 2.263 ns   -3.4 ps
+  ff      1.263 ns     1.248 to 1.251 ns   +13.4 ps
+  ======  ===========  ==================  ==========
+
+(difference against A's second window; the ss deck found no operating point and was run with uic.)
+
+Results (signoff sim reset, schematic, final drivers): the first full-scale reading after the
+reset less the second is 0.718 mV on A and 1.883 mV on B at tt, 0.273 and 1.006 mV at ss, 1.344 and
+2.180 mV at ff (full scale 268.4 mV at tt, 274.3 mV at ss and 251.8 mV at ff). The row still misses
+0.3 mV on B at every corner and on A at tt and ff. What is left is not the window's timing, which
+matches within 14 ps (about 0.14 mV). B's first window abuts A's first and was not changed. The
+plates' start after a long reset against the one reset cycle in the stream (see the first reading
+after a reset in mid-stream) is the cause that remains on record, and it sits in the pairs, the
+buffers and VCMO.
 
 The abutting windows keep their timing. Against the committed drivers, run as a scratch copy of the
-stream deck at tt, the stream (signoff sim, schematic, tt) moved by at most 0.23 mV: full scale
-269.19 and 269.48 mV on A and B (268.96 and 269.38 mV before), carry_previous_window 0.136 and
-0.132 mV (0.132 and 0.127), zero_before_other_full 0.024 and 0.013 mV (0.019 and 0.010),
-first_reading -0.021 and -0.005 mV (-0.009 and -0.013), and the memory rows within 0.004 mV.
+stream deck at tt, the stream (signoff sim, schematic, tt) moved by at most 0.03 mV: full scale
+268.93 and 269.35 mV on A and B (268.96 and 269.38 mV before), carry_previous_window 0.130 and
+0.125 mV (0.132 and 0.127), zero_before_other_full 0.026 and 0.011 mV (0.019 and 0.010),
+first_reading -0.033 and -0.012 mV (-0.009 and -0.013), and the memory rows within 0.003 mV.
 full_scale_typical (270 mV at least) misses at tt in both runs. test_inl at tt, where no window
-abuts another, reads an INL of 2.76 mV and windows of 7.504, 14.999, 22.500 and 30.002 ns.
+abuts another, reads an INL of 2.76 mV and windows of 7.504, 14.999, 22.500 and 30.002 ns (first
+drivers, whose window path is the same as the final ones'). power at tt reads 3.21 mW (first
+drivers), with abut_idle loaded in the gate-level run.
