@@ -1128,3 +1128,19 @@ full_scale_typical (270 mV at least) misses at tt in both runs. test_inl at tt, 
 abuts another, reads an INL of 2.76 mV and windows of 7.504, 14.999, 22.500 and 30.002 ns (first
 drivers, whose window path is the same as the final ones'). power at tt reads 3.21 mW (first
 drivers), with abut_idle loaded in the gate-level run.
+
+Operating point at ss
+---------------------
+
+With the squarer's quad at L 0.25 um, the wider Gm cascodes and their new gate replicas all in
+place, every channel bench at ss stopped before its first time step: gmin stepping, source
+stepping and ngspice's transient start all failed ("Transient op failed, timestep too small").
+Each change alone still converged. An operating point alone (`op`) reached the solution through
+the transient start, and it is an ordinary one: X at 0.68 V, VR 0.586 V, VCMO 0.686 V, the squarer
+outputs 9 mV below VR and the Gm outputs at 0.698 V.
+
+Fix: bench/include/fixture.inc gives ngspice a starting point (.nodeset) on ten nodes of the
+channel at their ss values. The droop and band benches then run at ss (hold_droop 1.57 mV,
+band_flatness 1.58 dB), and the values at tt and ff did not move. The power bench took the
+warnings of the failed gmin and source stepping for a failed run. It now voids a run only on a
+failed measure or a failed transient start, besides the missing files and ports it checked before.
