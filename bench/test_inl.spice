@@ -12,9 +12,9 @@ Xpins ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 nc0 nc1 nc2 nc3 sl0 sl1 sl2 sl3 sl4 sl5 sl
 
 * SCHEDULE
 * A frame is 2S = 65 ns. The levels are 0, 88.5, 125.2, 153.3 and 177 mV, evenly spaced in input
-* squared. The input settles through Rb and Cc with a time constant of about 31 ns (tt), so each
-* level after the first waits 3, 2, 2 and 2 frames before its four measured frames, at WLEN 3, 6, 9
-* and 12 in that order, the smallest held values first. Level 0 needs no settling and starts in
+* squared. The input settles through Rb and Cc with a time constant of about 31 ns at tt and 45 ns
+* at ss, so each level after the first waits four frames (5.8 time constants at ss) before its four
+* measured frames, at WLEN 3, 6, 9 and 12 in that order, the smallest held values first. Level 0 needs no settling and starts in
 * the first frame. A new WLEN is set 40 ns into the frame before the one that uses it, and taken
 * at the next wrap; a new level is set 1 ns before the first frame that settles it, after the
 * last window of the level before has closed.
@@ -22,73 +22,73 @@ Vwl0 dwl0 0 pwl(0 {vdd}
 + 56.25n {vdd} 56.29n 0
 + 121.25n 0 121.29n {vdd}
 + 186.25n {vdd} 186.29n 0
-+ 446.25n 0 446.29n {vdd}
-+ 511.25n {vdd} 511.29n 0
-+ 576.25n 0 576.29n {vdd}
-+ 641.25n {vdd} 641.29n 0
-+ 836.25n 0 836.29n {vdd}
-+ 901.25n {vdd} 901.29n 0
-+ 966.25n 0 966.29n {vdd}
-+ 1031.25n {vdd} 1031.29n 0
-+ 1226.25n 0 1226.29n {vdd}
-+ 1291.25n {vdd} 1291.29n 0
-+ 1356.25n 0 1356.29n {vdd}
-+ 1421.25n {vdd} 1421.29n 0
-+ 1616.25n 0 1616.29n {vdd}
-+ 1681.25n {vdd} 1681.29n 0
-+ 1746.25n 0 1746.29n {vdd}
-+ 1811.25n {vdd} 1811.29n 0)
++ 511.25n 0 511.29n {vdd}
++ 576.25n {vdd} 576.29n 0
++ 641.25n 0 641.29n {vdd}
++ 706.25n {vdd} 706.29n 0
++ 1031.25n 0 1031.29n {vdd}
++ 1096.25n {vdd} 1096.29n 0
++ 1161.25n 0 1161.29n {vdd}
++ 1226.25n {vdd} 1226.29n 0
++ 1551.25n 0 1551.29n {vdd}
++ 1616.25n {vdd} 1616.29n 0
++ 1681.25n 0 1681.29n {vdd}
++ 1746.25n {vdd} 1746.29n 0
++ 2071.25n 0 2071.29n {vdd}
++ 2136.25n {vdd} 2136.29n 0
++ 2201.25n 0 2201.29n {vdd}
++ 2266.25n {vdd} 2266.29n 0)
 Rwl0 dwl0 wl0 1k
 Vwl1 dwl1 0 pwl(0 {vdd}
 + 121.25n {vdd} 121.29n 0
-+ 446.25n 0 446.29n {vdd}
-+ 576.25n {vdd} 576.29n 0
-+ 836.25n 0 836.29n {vdd}
-+ 966.25n {vdd} 966.29n 0
-+ 1226.25n 0 1226.29n {vdd}
-+ 1356.25n {vdd} 1356.29n 0
-+ 1616.25n 0 1616.29n {vdd}
-+ 1746.25n {vdd} 1746.29n 0)
++ 511.25n 0 511.29n {vdd}
++ 641.25n {vdd} 641.29n 0
++ 1031.25n 0 1031.29n {vdd}
++ 1161.25n {vdd} 1161.29n 0
++ 1551.25n 0 1551.29n {vdd}
++ 1681.25n {vdd} 1681.29n 0
++ 2071.25n 0 2071.29n {vdd}
++ 2201.25n {vdd} 2201.29n 0)
 Rwl1 dwl1 wl1 1k
 Vwl2 dwl2 0 pwl(0 0
 + 56.25n 0 56.29n {vdd}
 + 121.25n {vdd} 121.29n 0
 + 186.25n 0 186.29n {vdd}
-+ 446.25n {vdd} 446.29n 0
-+ 511.25n 0 511.29n {vdd}
-+ 576.25n {vdd} 576.29n 0
-+ 641.25n 0 641.29n {vdd}
-+ 836.25n {vdd} 836.29n 0
-+ 901.25n 0 901.29n {vdd}
-+ 966.25n {vdd} 966.29n 0
-+ 1031.25n 0 1031.29n {vdd}
-+ 1226.25n {vdd} 1226.29n 0
-+ 1291.25n 0 1291.29n {vdd}
-+ 1356.25n {vdd} 1356.29n 0
-+ 1421.25n 0 1421.29n {vdd}
-+ 1616.25n {vdd} 1616.29n 0
-+ 1681.25n 0 1681.29n {vdd}
-+ 1746.25n {vdd} 1746.29n 0
-+ 1811.25n 0 1811.29n {vdd})
++ 511.25n {vdd} 511.29n 0
++ 576.25n 0 576.29n {vdd}
++ 641.25n {vdd} 641.29n 0
++ 706.25n 0 706.29n {vdd}
++ 1031.25n {vdd} 1031.29n 0
++ 1096.25n 0 1096.29n {vdd}
++ 1161.25n {vdd} 1161.29n 0
++ 1226.25n 0 1226.29n {vdd}
++ 1551.25n {vdd} 1551.29n 0
++ 1616.25n 0 1616.29n {vdd}
++ 1681.25n {vdd} 1681.29n 0
++ 1746.25n 0 1746.29n {vdd}
++ 2071.25n {vdd} 2071.29n 0
++ 2136.25n 0 2136.29n {vdd}
++ 2201.25n {vdd} 2201.29n 0
++ 2266.25n 0 2266.29n {vdd})
 Rwl2 dwl2 wl2 1k
 Vwl3 dwl3 0 pwl(0 0
 + 121.25n 0 121.29n {vdd}
-+ 446.25n {vdd} 446.29n 0
-+ 576.25n 0 576.29n {vdd}
-+ 836.25n {vdd} 836.29n 0
-+ 966.25n 0 966.29n {vdd}
-+ 1226.25n {vdd} 1226.29n 0
-+ 1356.25n 0 1356.29n {vdd}
-+ 1616.25n {vdd} 1616.29n 0
-+ 1746.25n 0 1746.29n {vdd})
++ 511.25n {vdd} 511.29n 0
++ 641.25n 0 641.29n {vdd}
++ 1031.25n {vdd} 1031.29n 0
++ 1161.25n 0 1161.29n {vdd}
++ 1551.25n {vdd} 1551.29n 0
++ 1681.25n 0 1681.29n {vdd}
++ 2071.25n {vdd} 2071.29n 0
++ 2201.25n 0 2201.29n {vdd})
 Rwl3 dwl3 wl3 1k
 
 * LEVELS
 Vdin din 0 pwl(0 0
-+ 275.25n 0.0 275.35n 0.0885
-+ 730.25n 0.0885 730.35n 0.1252
-+ 1120.25n 0.1252 1120.35n 0.1533
-+ 1510.25n 0.1533 1510.35n 0.177)
++ 275.25n 0 275.35n 0.0885
++ 795.25n 0.0885 795.35n 0.1252
++ 1315.25n 0.1252 1315.35n 0.1533
++ 1835.25n 0.1533 1835.35n 0.177)
 
 * TESTER
 * the meter reads X at TP with TP and TN open, then TP and TN are driven at that reading plus and minus half the input
@@ -113,14 +113,14 @@ Rsn rfn 0 100
 set num_threads=1
 option method=gear
 save outap outan outbp outbn wa wb xch.swa xch.swb tp held vdd
-tran 250p 1928n
+tran 250p 2383.25n
 
 * CLOSE TIMES OF THE MEASURED FRAMES
 * the first window (frame 0, WLEN 3) gives A's grid; frame f closes A's window at
 * 65 ns f + 2.5 ns WLEN after the grid's start, and B's 32.5 ns after A's
 meas tran ta0 when v(wa)=0.6 fall=1
 let start = ta0 - 7.5e-9
-compose frame values 0 1 2 3 7 8 9 10 13 14 15 16 19 20 21 22 25 26 27 28
+compose frame values 0 1 2 3 8 9 10 11 16 17 18 19 24 25 26 27 32 33 34 35
 compose wlen values 3 6 9 12 3 6 9 12 3 6 9 12 3 6 9 12 3 6 9 12
 compose vin values 0.0 0.0 0.0 0.0 0.0885 0.0885 0.0885 0.0885 0.1252 0.1252 0.1252 0.1252 0.1533 0.1533 0.1533 0.1533 0.177 0.177 0.177 0.177
 let ta = start + 65.0e-9*frame + wlen*2.5e-9
@@ -139,10 +139,10 @@ shell PYTHONPATH=$ROOT python3 -m measure inl test_inl.txt --p outap outbp --n o
 * of the last level, where the gates see the largest swing on the Gm output
 meas tran supply find v(vdd) at=2n
 let half = supply/2
-let open3 = start + 65.0e-9*25 - 1e-9
-let open6 = start + 65.0e-9*26 - 1e-9
-let open9 = start + 65.0e-9*27 - 1e-9
-let open12 = start + 65.0e-9*28 - 1e-9
+let open3 = start + 65.0e-9*32 - 1e-9
+let open6 = start + 65.0e-9*33 - 1e-9
+let open9 = start + 65.0e-9*34 - 1e-9
+let open12 = start + 65.0e-9*35 - 1e-9
 shell PYTHONPATH=$ROOT python3 -m measure interval test_inl.txt --from xch.swa --from-edge rise --to xch.swa --to-edge fall --level $&half --after $&open3 $&open6 $&open9 $&open12 --name window_3_ns window_6_ns window_9_ns window_12_ns
 .endc
 

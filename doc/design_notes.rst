@@ -377,6 +377,35 @@ ss loses margin with it. In the same two runs the margins at a 250 mV burst at s
 against 2.9 mV (loads), with margin_input at 21.5 against 38.1 mV. A squarer bias that
 follows the mobility, as the plan proposes, is the next step for this.
 
+In the whole channel, with the Gm cell's wider cascodes, the drivers' equalising gap and the
+drawn pairs, the L 0.25 um quad missed two rows that the old quad meets (`signoff sim`,
+schematic core, extracted pairs): square_law read 10.6% at ss (9.45% with the old quad), and
+memory_same_output and zero_after_full read -0.41 and -0.40 mV at ss against 0.3 mV, with
+vr_shift_mv at 22.6 mV. A buffer pull-down back at 3 um left the memory rows at -0.38 mV, so
+they follow the squarer's common-mode step through VR, not the buffer. The old quad was
+therefore put back, and the offset rows stay on the pending list with this record. The L
+0.25 um quad is the candidate to take up again once its common-mode step and its ss
+compression are dealt with.
+
+Full scale over temperature
+---------------------------
+
+The squarer's gain rises at the cold end with the triode quad's mobility, while rppd hardly
+moves with temperature (RL of 404.5, 405.9 and 408.1 ohm at -40, 27 and 85 C). At the
+crossed corners the schematic channel read full scale from 208 mV (ss, 85 C, 1.08 V) to
+380 mV (ff, -40 C, 1.32 V), and the ss corner's 337 mV left no room for full scale plus
+75 mV in the Gm output's window.
+
+Fix: each load resistor is rppd and rsil in series. rsil's temperature coefficient gives the
+series resistor a positive one, which offsets the quad's mobility. A first split, half and half
+(4 um by 2.87 um and 0.5 um by 14 um: 366.7, 410.0 and 448.4 ohm at -40, 27 and 85 C, typical
+passives, op runs of the resistors alone), gave full scale at 291.3, 286.2 and 288.6 mV at tt,
+ss and ff (stream), but square_law still read 10.04% at ss (dynamic_range), where the Gm
+output's swing compresses the top of the sweep. The kept split is a quarter rppd and three
+quarters rsil (8 um by 2.87 um and 0.5 um by 21 um: 340.2, 402.6 and 457.5 ohm), about
++2200 ppm/K. With the L 0.25 um quad in place, the half-and-half split had read 285.3, 312.5
+and 251.8 mV at tt, ss and ff, against 282.8, 336.7 and 235.7 mV with rppd alone.
+
 First reading after a reset in mid-stream
 -----------------------------------------
 
@@ -1137,10 +1166,12 @@ place, every channel bench at ss stopped before its first time step: gmin steppi
 stepping and ngspice's transient start all failed ("Transient op failed, timestep too small").
 Each change alone still converged. An operating point alone (`op`) reached the solution through
 the transient start, and it is an ordinary one: X at 0.68 V, VR 0.586 V, VCMO 0.686 V, the squarer
-outputs 9 mV below VR and the Gm outputs at 0.698 V.
+outputs 9 mV below VR and the Gm outputs at 0.698 V. The same happened again once the old quad
+and the new load resistors were back in (X 0.681 V, VR 0.594 V, the squarer outputs 4 mV above
+VR).
 
-Fix: bench/include/fixture.inc gives ngspice a starting point (.nodeset) on ten nodes of the
-channel at their ss values. The droop and band benches then run at ss (hold_droop 1.57 mV,
+Fix: bench/include/fixture.inc gives ngspice a starting point (.nodeset) on fourteen nodes of
+the channel at their ss values, which must follow the design when a bias moves. The droop and band benches then run at ss (hold_droop 1.57 mV,
 band_flatness 1.58 dB), and the values at tt and ff did not move. The power bench took the
 warnings of the failed gmin and source stepping for a failed run. It now voids a run only on a
 failed measure or a failed transient start, besides the missing files and ports it checked before.

@@ -23,5 +23,6 @@ Cbn outbn 0 1p
 
 * OPERATING POINT
 * A starting point near the solution at ss, where gmin and source stepping alone do not reach it
-.nodeset v(xch.x)=0.68 v(xch.vr)=0.586 v(xch.vcmo)=0.686 v(xch.sqp)=0.577 v(xch.sqn)=0.577
-.nodeset v(xch.gp)=0.698 v(xch.gn)=0.698 v(xch.vbp)=0.634 v(xch.vcn)=0.689 v(xch.vcp)=0.49
+.nodeset v(xch.x)=0.681 v(xch.vr)=0.594 v(xch.vcmo)=0.686 v(xch.sqp)=0.598 v(xch.sqn)=0.598
+.nodeset v(xch.gp)=0.696 v(xch.gn)=0.696 v(xch.vbp)=0.634 v(xch.vcn)=0.689 v(xch.vcp)=0.49
+.nodeset v(xch.vtn)=0.293 v(xch.xsq.pg)=0.498 v(xch.xbias.vref)=0.595 v(xch.xbias.gvr)=0.146
