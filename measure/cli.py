@@ -38,6 +38,17 @@ def show(name, value):
     print(f"{name} = {round(value, 9) + 0.0:.6g}")
 
 
+def show_all(args, values):
+    """Every value, bare or each under its --name."""
+    if args.bare:
+        for value in values:
+            print(f"{value:.6f}")
+        return
+    names = spread(args.name, len(values), "--name")
+    for name, value in zip(names, values):
+        show(name, value)
+
+
 def spread(values, count, what):
     """A list of one entry serves every output; otherwise it needs one entry per output."""
     if len(values) == 1:
@@ -94,13 +105,7 @@ def run_held(args):
             held = held - held_value(waves.scale, positive, negative, zero)
         values += list(1e3 * held)
 
-    if args.bare:
-        for value in values:
-            print(f"{value:.6f}")
-        return
-    names = spread(args.name, len(values), "--name")
-    for name, value in zip(names, values):
-        show(name, value)
+    show_all(args, values)
 
 
 def run_droop(args):
@@ -131,13 +136,7 @@ def run_interval(args):
     if args.smallest:
         show(args.smallest, smallest(values))
         return
-    if args.bare:
-        for value in values:
-            print(f"{value:.6f}")
-        return
-    names = spread(args.name, len(values), "--name")
-    for name, value in zip(names, values):
-        show(name, value)
+    show_all(args, values)
 
 
 def run_square_law(args):

@@ -1,17 +1,12 @@
 import numpy as np
 
-from . import MeasureError
+from . import MeasureError, frequency_axis
 
 
 def phase_margin(frequency, gain):
     """180 + angle(T) in degrees where |T| first falls through 1, and that frequency in Hz.
     T is the loop gain itself, so its phase is near 0 at low frequency for negative feedback."""
-    frequency = np.asarray(frequency, dtype=float)
-    gain = np.asarray(gain, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != gain.shape or frequency.size < 2:
-        raise MeasureError("frequency and loop gain must be vectors of the same length, two points or more")
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise MeasureError("frequency must be positive and rising")
+    frequency, gain = frequency_axis(frequency, gain, "loop gain", complex)
 
     magnitude = np.abs(gain)
     phase = np.degrees(np.unwrap(np.angle(gain)))

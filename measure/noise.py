@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from . import MeasureError
+from . import MeasureError, frequency_axis
 from .wrdata import read
 
 COVERAGE = 0.01   # largest share of the integral that the grid may leave unresolved
@@ -62,12 +62,7 @@ def band_rms(frequency, psd, low=None, high=None):
     low and high bound the integral by definition, and the grid must start or end exactly there.
     Without high the spectrum must have rolled off: the part above the last point is taken as S f
     there, the tail of a 1/f^2 roll-off, and may hold at most 1% of the whole."""
-    frequency = np.asarray(frequency, dtype=float)
-    psd = np.asarray(psd, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != psd.shape or frequency.size < 2:
-        raise MeasureError("frequency and spectral density must be vectors of the same length, two points or more")
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise MeasureError("frequency must be positive and rising")
+    frequency, psd = frequency_axis(frequency, psd, "spectral density")
     if np.any(psd < 0) or not np.all(np.isfinite(psd)):
         raise MeasureError("the power spectral density must be finite and non-negative")
     for limit, end, name in ((low, frequency[0], "starts"), (high, frequency[-1], "ends")):
