@@ -387,6 +387,13 @@ therefore put back, and the offset rows stay on the pending list with this recor
 0.25 um quad is the candidate to take up again once its common-mode step and its ss
 compression are dealt with.
 
+With the old quad back, the Gm cell's wider cascodes and neutralised input pair, the new
+drivers and the load resistors of the next note, the offset bench of the CI run (commit
+33d6999, 30 samples) read 74.3 and 75.3 mV at tt and 66.3 and 67.2 mV at ss on outputs A
+and B, against 92.5 and 90.2 mV for the first channel. Sample 25 at ss found no operating
+point, so the rows have no figure in the report; the figures here are from the run logs of
+the other samples.
+
 Full scale over temperature
 ---------------------------
 
@@ -757,7 +764,7 @@ inputs were then measured at three times that.
 Measured on the schematics (clock edge through vdd/2 to each gate through vdd/2; probe deck, a
 copy of the stream with the path's nodes saved, and the benches named):
 
-  ======  =======  =====  =====  =====  =======  =======  =======  ============  =========  =
+  ======  =======  =====  =====  =====  =======  =======  =======  ============  =========  ========
   corner  request  W off  R off  R on   H opens  H shuts  dump on  equaliser     opening W  dump off
   ======  =======  =====  =====  =====  =======  =======  =======  ============  =========  ========
   tt      316      412    380    451    500      596      480      522 to 1501   1571       1661
@@ -1175,3 +1182,75 @@ the channel at their ss values, which must follow the design when a bias moves. 
 band_flatness 1.58 dB), and the values at tt and ff did not move. The power bench took the
 warnings of the failed gmin and source stepping for a failed run. It now voids a run only on a
 failed measure or a failed transient start, besides the missing files and ports it checked before.
+
+CPU time of CI
+--------------
+
+Measured in one run of `.ci/run` on a clean clone of commit 33d6999 on 8 cores (1517 s in
+all), from each run's deck and log times, one ngspice thread a run. The machine was shared
+with a low-priority run of the crossed corners for its last minutes.
+
+=====================================  ====  ===========  ===========
+Run                                    Runs  Longest min  Total min
+=====================================  ====  ===========  ===========
+dynamic_range                          3     8.4          24.5
+test_inl                               3     8.1          23.2
+stream                                 3     5.5          16.0
+reset                                  3     4.9          13.9
+band                                   3     3.5          10.1
+offset (30 samples at tt and ss)       60    1.0          48.8
+power (channel, then gates)            1     3.9          3.9
+droop, cmfb, noise, sequencer          8     1.8          3.2
+planted faults (channel)               2                  5.7
+capacitor pair sign-off                1                  0.2
+total                                                     about 150
+=====================================  ====  ===========  ===========
+
+The offset samples are the largest share. The longest single run, dynamic_range at one
+corner, sets the floor of the CI time; the 300 mV burst added 13% to it.
+
+Crossed corners
+---------------
+
+The locked corners pair slow devices with the cold end and fast devices with the hot end. We
+ran each block's shortest bench once, outside CI, at the crossings that the specification's
+ranges allow, with tests/cases/crossed/corners.toml (`signoff sim
+tests/cases/crossed/corners.toml BENCH --corner NAME`): ss at -40 C and 1.08 V with fast
+passives (ss_cold_bcs), ff at 85 C and 1.08 V with slow passives (ff_hot_low_wcs), ff at
+-40 C and 1.32 V with fast passives (ff_cold_high) and ss at 85 C and 1.08 V with slow
+passives (ss_hot). The noise and cmfb benches cover the squarer, the Gm cell, the bias and
+the pairs, droop the pairs and buffers, and stream the whole channel with its drivers and
+sequencer.
+
+A first round, on the design before the Gm cascodes were widened and the load resistors
+changed, found full scale at 208 mV at ss_hot (the row full_scale asks 210 mV or more) and
+380 mV at ff_cold_high, and the Gm NMOS cascodes 127 mV out of saturation at full scale at
+ff_hot_low_wcs. Both were mended by the wider cascodes and their gate replicas (headroom
+past full scale) and by the load resistors' temperature coefficient (full scale over
+temperature). The second round, on commit 33d6999 (schematic core, extracted pairs), gave:
+
+================================  ===========  ==============  ============  ======
+Figure                            ss_cold_bcs  ff_hot_low_wcs  ff_cold_high  ss_hot
+================================  ===========  ==============  ============  ======
+held_noise_mv (estimate)          0.57         0.58            0.62          0.56
+phase_margin_deg                  82.9         73.4            69.1          85.3
+droop_mv (limit 3)                0.86         1.08            no op. point  3.07
+full_scale_mv (210 to 390)        275.6        253.3           no op. point  245.6
+memory_same_output_mv (0.3)       -0.34        0.04                          -0.15
+zero_after_full_mv (0.3)          -0.25        0.05                          -0.15
+carry_previous_window_mv (0.3)    0.06         0.06                          0.08
+zero_before_other_full_mv (0.3)   0.88         0.31                          0.39
+first_reading_mv (0.3)            -0.28        0.16                          0.38
+================================  ===========  ==============  ============  ======
+
+What failed there:
+
+- at ff_cold_high the droop and stream benches found no operating point: the starting point
+  that bench/include/fixture.inc gives is the ss one (operating point at ss);
+- hold_droop reads 3.07 mV at ss_hot, 0.07 mV past its limit, which the specification sets
+  at the fast corner and 85 C;
+- zero_before_other_full misses at ss_cold_bcs, ff_hot_low_wcs and ss_hot, as at ss, and
+  memory_same_output at ss_cold_bcs, as at ss; first_reading reads 0.38 mV at ss_hot.
+
+These stay on the pending list under crossed_corners. The noise bench at ss_cold_bcs and
+ff_hot_low_wcs first ran out of its time beside the CI run and was run again alone.

@@ -14,31 +14,59 @@ IBIAS (20 uA) --> bias: mirrors and replicas for VR, VCMO and the cascode gates
 
 ## Results
 
-Every figure below is from the schematics (transistors with estimated wire loads, no layout is drawn yet), from the run of `.ci/run` on a clean clone of commit 8869251 on 2026-12-20, whose `signoff run signoff/channel.toml` ended in SIGNOFF OPEN; the whole run took 2834 s. No figure comes from the model or from an extracted layout yet. Items that are not met are listed, with their reasons, in signoff/pending.
+The figures below come from the run of `.ci/run` on a clean clone of commit 33d6999 on 2026-12-20 (1517 s on 8 cores), whose `signoff run signoff/channel.toml` ended in SIGNOFF OPEN and `signoff run signoff/cap_pair.toml` in SIGNOFF PASS. The capacitor pairs are drawn, and every channel bench simulates their extracted netlist; the squarer, the Gm cell, the buffers, the bias and the drivers are schematics with estimated wire loads. So each channel figure is from the schematic core with extracted pairs. No figure comes from the model yet. Items that are not met are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| full_scale_typical (mV) | 270 to 330 | 301.9 | | | schematic |
-| full_scale (mV) | 210 to 390 | 301.9 | 327.6 | 283.0 | schematic |
-| square_law (%) | 10 | 6.75 | 8.93 | 7.37 | schematic |
-| square_law_12mv, stretch (%) | 10 | 7.31 | 9.63 | 8.04 | schematic |
-| band_flatness (dB) | 2 | 1.23 | 1.33 | 1.16 | schematic |
-| hold_droop (mV) | 3 | | | 0.25 | schematic |
-| test_mode_inl (mV) | 6 | 6.23, not met | 9.58, not met | 4.53 | schematic |
-| offset_a, offset_b (mV, 3 sigma) | 75 | 92.5, 90.2, not met | 92.1, 90.1, not met | | schematic, 30 samples |
-| cmfb_phase_margin (deg) | 55 | 74.6 | 87.2 | 62.7 | schematic |
-| power (mW) | 9 | 2.96 | | | schematic, sequencer gates on transistors |
-| held_noise, stretch (mV) | 1 | 0.80 | 0.73 | 0.86 | schematic, estimate from .noise |
+| full_scale_typical (mV) | 270 to 330 | 286.5 | | | schematic core, extracted pairs |
+| full_scale (mV) | 210 to 390 | 286.5 | 269.1 | 290.5 | schematic core, extracted pairs |
+| square_law (%) | 10 | 6.85 | 10.07, not met | 7.41 | schematic core, extracted pairs |
+| square_law_12mv, stretch (%) | 10 | 7.46 | 11.59 | 8.08 | schematic core, extracted pairs |
+| band_flatness (dB) | 2 | 1.23 | 1.38 | 1.17 | schematic core, extracted pairs |
+| hold_droop (mV) | 3 | | | 0.25 | schematic core, extracted pairs |
+| test_mode_inl (mV) | 6 | 2.98 | 3.80 | 3.33 | schematic core, extracted pairs |
+| offset_a, offset_b (mV, 3 sigma) | 75 | 74.3, 75.3, not met | 66.3, 67.2 (29 samples), not met | | schematic core, extracted pairs, 30 samples |
+| cmfb_phase_margin (deg) | 55 | 76.7 | 87.9 | 67.0 | schematic core, extracted pairs |
+| power (mW) | 9 | 3.20 | | | schematic core, extracted pairs, sequencer gates on transistors |
+| held_noise, stretch (mV) | 1 | 0.59 | 0.51 | 0.68 | schematic, estimate from .noise |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | | RTL in Icarus |
 | model_agreement, flow rows | | not built | | | |
 
-The project also holds four rows of its own on the stream bench, each at 0.3 mV, a tenth of a 25 mV reading: the memory of an output (memory_same_output, zero_after_full), the carry from the window before (carry_previous_window) and the first reading after power-up (first_reading). At tt they read 0.00, 0.12, 2.7 and 0.06 mV, and at ss -0.13, 0.19, 5.4 and 0.24 mV. The carry from the window before is not met yet. A fifth row, reading_after_reset, on the reset bench, holds each output's first full-scale reading after a 195 ns reset in mid-stream to within 0.3 mV of its second. It is not met yet: the two readings differ by 2.80 mV at tt, 1.41 mV at ss and 3.64 mV at ff on output B, and by 0.51, -1.04 and 0.79 mV on output A.
+The offset rows have no figure in the report, because one sample at ss (25) found no operating point. The figures above are the magnitude of the mean plus three sigma of the samples that ran, taken from the run logs of that CI run.
+
+The project holds rows of its own, each listed in signoff/channel.toml. Those on the stream bench hold a memory or start-up effect to 0.3 mV, a tenth of a 25 mV reading:
+
+| Row | tt | ss | ff |
+|---|---|---|---|
+| memory_same_output (mV) | 0.08 | -0.43, not met | 0.00 |
+| zero_after_full (mV) | 0.08 | -0.40, not met | 0.01 |
+| carry_previous_window (mV) | 0.09 | 0.10 | 0.10 |
+| zero_before_other_full (mV) | 0.03 | 0.85, not met | -0.09 |
+| first_reading (mV) | -0.01 | -0.22 | 0.11 |
+| reading_after_reset (mV, reset bench) | 2.07, not met | 0.94, not met | 2.73, not met |
+
+The dynamic-range bench ends with a 300 mV burst, whose held output is at least full scale plus 75 mV (row over_full_scale: 109.6, 98.5 and 109.5 mV above full scale at tt, ss and ff), and rows hold every headroom margin at zero or more through it:
+
+| Margin (mV) | tt | ss | ff |
+|---|---|---|---|
+| Gm input pair | 8.3 | 7.5 | -4.1, not met |
+| Gm NMOS cascodes | 13.1 | 96.3 | -31.0, not met |
+| Gm PMOS cascodes | -7.3, not met | -42.0, not met | 39.0 |
+| Gm PMOS loads | 13.2 | 3.0 | 10.9 |
+| buffer sinks | 5.5 | -27.7, not met | 54.4 |
+| squarer triode quad (Vdsat - Vds) | -144.0, not met | -168.8, not met | -120.0, not met |
+
+The capacitor pair's own configuration passes DRC with no error, LVS with 26 devices and 13 ports matched, its row hold_leakage (0.017 mV at most over 27.5 ns, limit 0.5 mV, extracted) and its layout fault.
+
+![Layout of the capacitor pair](doc/cap_pair_layout.png)
+
+The held outputs of the stream bench at tt, from `make stream` on commit 33d6999 (schematic core, extracted pairs):
 
 ![Held outputs of the stream bench at tt](doc/stream_tt.png)
 
 ## Use
 
-The main job runs the 33 Mb/s stream bench at tt on the schematics and plots both held outputs into doc/stream_tt.png:
+The main job runs the 33 Mb/s stream bench at tt (schematic core, extracted pairs) and plots both held outputs into doc/stream_tt.png:
 
 ```
 make stream
@@ -50,20 +78,21 @@ The tests (the measurement code and the sequencer benches) are run with:
 make test
 ```
 
-CI runs `.ci/run`, which installs what it needs, runs `make test`, then `signoff run` on every configuration in signoff/ and prints signoff/pending.
+CI runs `.ci/run`, which installs what it needs, runs `make test`, builds the drawn layouts with `make gds`, then runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, Python 3 with numpy, matplotlib and pytest, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command installed on this machine. `signoff run signoff/channel.toml` simulates every bench at the corners of the specification and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, KLayout (its binary, which registers the kit's PCells), Python 3 with numpy, matplotlib and pytest, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command installed on this machine. `signoff run signoff/channel.toml` simulates every bench at the corners of the specification and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 
 ## Files
 
 | Folder | Content |
 |---|---|
 | circuit/ | the blocks as SPICE subcircuits, and channel.spice, which joins them |
+| layout/ | KLayout scripts that draw the capacitor pair from the kit's device cells (`make gds`), and the script that renders its picture |
 | rtl/ | the sequencer and its cosimulation wrapper |
 | bench/ | ngspice decks and command benches |
 | measure/ | the code that computes every figure from ngspice's waveforms |
-| tests/ | unit tests, sequencer testbenches, planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | unit tests, sequencer testbenches, planted faults, and in tests/cases/crossed the configuration of the crossed corners, run by hand |
+| signoff/ | the sign-off configurations (channel.toml for the channel, cap_pair.toml for the drawn pair), the locked limits and the pending list |
 | doc/ | design review, design notes, plots |
