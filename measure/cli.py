@@ -10,7 +10,7 @@ from .edges import interval
 from .hold import droop, held_value
 from .law import flatness_db, inl, inl_points, split_zero, square_law_error
 from .loop import phase_margin
-from .noise import held_noise
+from .noise import held_noise, spectrum
 from .supply import power
 from .worst import farthest, largest, smallest
 from .wrdata import read
@@ -203,16 +203,7 @@ def run_power(args):
 
 
 def run_noise(args):
-    frequency, psd = [], []
-    for path in args.files:
-        waves = read(path, "frequency")
-        column = waves.real(args.density or args.psd)
-        frequency.append(waves.scale)
-        psd.append(column ** 2 if args.density else column)
-
-    # Sweeps from several files join into one grid
-    frequency, first = np.unique(np.concatenate(frequency), return_index=True)
-    psd = np.concatenate(psd)[first]
+    frequency, psd = spectrum(args.files, args.density or args.psd, squared=bool(args.density))
     show(args.name, 1e3 * held_noise(frequency, psd, args.window, args.gain, args.low))
 
 

@@ -111,13 +111,15 @@ def held_estimate(integrator, gain, hold_gain, capacitance, kelvin, buffer):
 
 # ESTIMATE FROM A NOISE BENCH
 
-def _spectrum(paths, column):
-    """One grid from one or more sweeps, with the density in V/sqrt(Hz) squared."""
+def spectrum(paths, column, squared=True):
+    """One grid from one or more sweeps. A density column in V/sqrt(Hz) is squared into a power
+    spectral density; a column that already holds one is taken as it is (squared=False)."""
     frequency, psd = [], []
     for path in paths:
         waves = read(path, "frequency")
+        values = waves.real(column)
         frequency.append(waves.scale)
-        psd.append(waves.real(column) ** 2)
+        psd.append(values ** 2 if squared else values)
     frequency, first = np.unique(np.concatenate(frequency), return_index=True)
     return frequency, np.concatenate(psd)[first]
 
@@ -143,9 +145,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        frequency, psd = _spectrum(args.files, args.density)
+        frequency, psd = spectrum(args.files, args.density)
         integrator = held_noise(frequency, psd, args.window, 1.0, args.low)
-        frequency, psd = _spectrum(args.buffer, args.density)
+        frequency, psd = spectrum(args.buffer, args.density)
         parts = held_estimate(integrator, args.gain, args.hold_gain, args.capacitance, args.kelvin,
                               band_rms(frequency, psd, args.low, args.buffer_high))
     except MeasureError as error:
