@@ -102,6 +102,16 @@ Xd7 d6 d7 vdd vss sd_slow
 Xn a d7 yb vdd vss sd_nand2
 .ends sd_edge_long
 
+* six inverters in a row
+.subckt sd_inv6 a y vdd vss
+Xd1 a d1 vdd vss sd_inv
+Xd2 d1 d2 vdd vss sd_inv
+Xd3 d2 d3 vdd vss sd_inv
+Xd4 d3 d4 vdd vss sd_inv
+Xd5 d4 d5 vdd vss sd_inv
+Xd6 d5 y vdd vss sd_inv
+.ends sd_inv6
+
 * gate load alone, the gates of an NMOS and a PMOS with their channels tied to the rails
 .subckt sd_load a vdd vss wn=1u wp=2u
 XMn vss a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*wn+0.68u} pd={2*wn+0.68u}
@@ -171,18 +181,8 @@ Xpn hpb rpb pd vdd vss sd_nand2
 * equaliser is off before the opening W turns on
 Xa wa ra okb vdd swa swab sha shab sra srab pda wonba wonbda recna vdd vss sd_pair
 Xb wb rb oka idleb swb swbb shb shbb srb srbb pdb wonbb wonbdb recnb vdd vss sd_pair
-Xoa1 recna oa1 vdd vss sd_inv
-Xoa2 oa1 oa2 vdd vss sd_inv
-Xoa3 oa2 oa3 vdd vss sd_inv
-Xoa4 oa3 oa4 vdd vss sd_inv
-Xoa5 oa4 oa5 vdd vss sd_inv
-Xoa6 oa5 oka vdd vss sd_inv
-Xob1 recnb ob1 vdd vss sd_inv
-Xob2 ob1 ob2 vdd vss sd_inv
-Xob3 ob2 ob3 vdd vss sd_inv
-Xob4 ob3 ob4 vdd vss sd_inv
-Xob5 ob4 ob5 vdd vss sd_inv
-Xob6 ob5 okb vdd vss sd_inv
+Xoa recna oka vdd vss sd_inv6
+Xob recnb okb vdd vss sd_inv6
 
 * WINDOW STAND-IN
 * abut_idle is high while the windows abut (WLEN = S) and neither is open, and falls as A's window
