@@ -83,11 +83,4 @@ XRLp outp rlp vss rppd w=8u l=2.87u
 XRSp rlp vr vss rsil w=0.5u l=21u
 XRLn outn rln vss rppd w=8u l=2.87u
 XRSn rln vr vss rsil w=0.5u l=21u
-
-* WIRE LOADS
-Xwgp gp vss cparasitic c=10f
-Xwgn gn vss cparasitic c=10f
-Xwop outp vss cparasitic c=15f
-Xwon outn vss cparasitic c=15f
-Xwx x vss cparasitic c=5f
 .ends squarer

@@ -1,0 +1,545 @@
+import os
+import pya
+
+# DEVICE SIZES (um); they must match circuit/squarer.spice
+# name: kind, total w, l, fingers
+SIZES = {
+    "M1a": ("nmos", 6, 0.13, 2), "M1b": ("nmos", 6, 0.13, 2),       # triode quad
+    "M2a": ("nmos", 6, 0.13, 2), "M2b": ("nmos", 6, 0.13, 2),
+    "M3a": ("nmos", 6, 0.13, 2), "M3b": ("nmos", 6, 0.13, 2),
+    "M4a": ("nmos", 6, 0.13, 2), "M4b": ("nmos", 6, 0.13, 2),
+    "M5a": ("nmos", 20, 0.13, 4), "M5b": ("nmos", 20, 0.13, 4),     # follower quad
+    "M6a": ("nmos", 20, 0.13, 4), "M6b": ("nmos", 20, 0.13, 4),
+    "M7a": ("nmos", 20, 0.13, 4), "M7b": ("nmos", 20, 0.13, 4),
+    "M8a": ("nmos", 20, 0.13, 4), "M8b": ("nmos", 20, 0.13, 4),
+    "Mr1": ("nmos", 3, 0.13, 1), "Mr2": ("nmos", 10, 0.13, 2),      # replica
+    "Mn0a": ("nmos", 40, 2, 4), "Mn0b": ("nmos", 40, 2, 4),         # load current reference
+    "Mp0": ("pmos", 20, 0.5, 2), "Mpr": ("pmos", 20, 0.5, 2),
+    "Ml1a": ("pmos", 40, 0.5, 4), "Ml1b": ("pmos", 40, 0.5, 4),     # loads
+    "Ml1c": ("pmos", 40, 0.5, 4), "Ml1d": ("pmos", 40, 0.5, 4),
+    "Ml2a": ("pmos", 40, 0.5, 4), "Ml2b": ("pmos", 40, 0.5, 4),
+    "Ml2c": ("pmos", 40, 0.5, 4), "Ml2d": ("pmos", 40, 0.5, 4),
+    "Msxp": ("nmos", 1, 0.13, 1), "Msxn": ("nmos", 1, 0.13, 1),     # mode switches
+    "Mstp": ("nmos", 1, 0.13, 1), "Mstn": ("nmos", 1, 0.13, 1),
+    "Msxpp": ("pmos", 2, 0.13, 1), "Msxnp": ("pmos", 2, 0.13, 1),
+    "Mstpp": ("pmos", 2, 0.13, 1), "Mstnp": ("pmos", 2, 0.13, 1),
+}
+# name: kind, w, l
+RESISTORS = {
+    "Rbp": ("rppd", 0.5, 11), "Rbn": ("rppd", 0.5, 11),             # gate bias
+    "R1p": ("rppd", 1, 3.6), "R1n": ("rppd", 1, 3.6),               # test divider
+    "R2p": ("rppd", 1, 33), "R2n": ("rppd", 1, 33),
+    "RLp": ("rppd", 8, 2.87), "RLn": ("rppd", 8, 2.87),             # loads to VR
+    "RSp": ("rsil", 0.5, 21), "RSn": ("rsil", 0.5, 21),
+}
+CC = 40                 # side of each coupling MIM
+
+# NETS
+# gate and strips from the left (source, drain, source, ...)
+NETS = {
+    "M1a": ("gp", "vss", "s1"), "M1b": ("gp", "vss", "s1"),
+    "M2a": ("gp", "vss", "s2"), "M2b": ("gp", "vss", "s2"),
+    "M3a": ("gn", "vss", "s3"), "M3b": ("gn", "vss", "s3"),
+    "M4a": ("gn", "vss", "s4"), "M4b": ("gn", "vss", "s4"),
+    "M5a": ("gp", "s1", "outn"), "M5b": ("gp", "s1", "outn"),
+    "M6a": ("gn", "s2", "outp"), "M6b": ("gn", "s2", "outp"),
+    "M7a": ("gn", "s3", "outn"), "M7b": ("gn", "s3", "outn"),
+    "M8a": ("gp", "s4", "outp"), "M8b": ("gp", "s4", "outp"),
+    "Mr1": ("x", "vss", "sr"), "Mr2": ("x", "sr", "x"),
+    "Mn0a": ("vbn", "vss", "pg"), "Mn0b": ("vbn", "vss", "pg"),
+    "Mp0": ("pg", "vdd", "pg"), "Mpr": ("pg", "vdd", "x"),
+    "Ml1a": ("pg", "vdd", "outp"), "Ml1b": ("pg", "vdd", "outp"),
+    "Ml1c": ("pg", "vdd", "outp"), "Ml1d": ("pg", "vdd", "outp"),
+    "Ml2a": ("pg", "vdd", "outn"), "Ml2b": ("pg", "vdd", "outn"),
+    "Ml2c": ("pg", "vdd", "outn"), "Ml2d": ("pg", "vdd", "outn"),
+    "Msxp": ("testb", "x", "cp"), "Msxn": ("testb", "x", "cn"),
+    "Mstp": ("test", "tapp", "cp"), "Mstn": ("test", "tapn", "cn"),
+    "Msxpp": ("test", "x", "cp"), "Msxnp": ("test", "x", "cn"),
+    "Mstpp": ("testb", "tapp", "cp"), "Mstnp": ("testb", "tapn", "cn"),
+}
+
+# PLACEMENT
+# Quads in columns from the left, each triode under its follower. Both a and b halves of a branch
+# sit mirrored about the centre, so all four branches share one centroid; the ends get dummies.
+QUAD = ["D", "1a", "2a", "3a", "4a", "4b", "3b", "2b", "1b", "D"]
+TRIODE = {"1": "M1", "2": "M2", "3": "M3", "4": "M4"}
+FOLLOWER = {"1": "M5", "2": "M6", "3": "M7", "4": "M8"}
+QUAD_GAP = 1.0
+LOADS = ["Mpr", "Ml1a", "Ml2a", "Ml1b", "Ml2b", "Ml2c", "Ml1c", "Ml2d", "Ml1d", "Mp0"]  # both centroids at the middle
+LOAD_GAP = 0.9
+REFERENCE = ["Mn0a", "Mr1", "Mr2", "Mn0b"]
+REFERENCE_GAP = 1.2
+
+# TRACKS
+# Metal3 slots of each band, from the bottom up. The lower gate band has gp nearer the triode
+# row and the upper one gn nearer the followers, so both nets get the same stub lengths.
+TRACK = 0.3
+PITCH = 0.8
+GATE_PITCH = 2.0        # gp and gn apart, to cut their coupling
+SUPPLY = 1.0            # width of the Metal4 supply columns, about 1 mA each
+# A name after a colon marks a shield, so that each output and gate track has like neighbours.
+BAND_LOW = ["vss:low", "gn", "gp"]
+BAND_CHANNEL = ["s1", "s2", "s3", "s4", "vss:middle", "outn", "outp", "vss:top"]
+BAND_HIGH = ["gn", "gp", "vss:high"]
+BAND_LOAD = ["pg", "x", "vdd:shield", "outp", "outn"]
+BAND_GATES = ["pg", "x", "vbn"]
+BAND_REFERENCE = ["pg", "x", "sr"]
+# switch cell beside the core, one each side
+BAND_SWITCH = ["tap", "c", "x"]
+BAND_SWITCH_GATES = ["test", "testb"]
+
+L = {name: (num, dt) for name, num, dt in [
+    ("Activ", 1, 0), ("GatPoly", 5, 0), ("Cont", 6, 0), ("NWell", 31, 0),
+    ("Metal1", 8, 0), ("Via1", 19, 0), ("Metal2", 10, 0), ("Via2", 29, 0), ("Metal3", 30, 0),
+    ("Via3", 49, 0), ("Metal4", 50, 0), ("Via4", 66, 0), ("Metal5", 67, 0),
+    ("TopVia1", 125, 0), ("TopMetal1", 126, 0)]}
+TEXT = {"Metal1": (8, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25), "TopMetal1": (126, 25)}
+
+ly = pya.Layout()
+ly.technology_name = "sg13g2"
+ly.dbu = 0.001
+top = ly.create_cell("squarer")
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(ly.layer(*L[layer])).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def label(layer, text, x, y):
+    top.shapes(ly.layer(*TEXT[layer])).insert(pya.DText(text, x, y))
+
+
+def pcell(name, **params):
+    return ly.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+
+
+def shapes_of(cell, layer, trans=pya.DTrans()):
+    region = pya.Region(cell.begin_shapes_rec(ly.layer(*L[layer]))).merged()
+    return sorted((trans * p.bbox().to_dtype(ly.dbu) for p in region.each()), key=lambda b: (b.left, b.bottom))
+
+
+def place(cell, trans):
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+
+
+def hwire(layer, x1, x2, y, w=TRACK):
+    box(layer, x1, y - w / 2, x2, y + w / 2)
+
+
+def vwire(layer, x, y1, y2, w=TRACK):
+    box(layer, x - w / 2, y1, x + w / 2, y2)
+
+
+# VIAS
+# single cuts with the metal around them trimmed to a stub's width, so that stubs can sit on a
+# 0.51 um strip pitch
+CUT = 0.19
+STUB = 0.26
+
+
+def via1(x, y):
+    box("Via1", x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+    box("Metal1", x - 0.125, y - 0.145, x + 0.125, y + 0.145)
+    box("Metal2", x - STUB / 2, y - 0.145, x + STUB / 2, y + 0.145)
+
+
+def via2(x, y):
+    box("Via2", x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+    box("Metal2", x - STUB / 2, y - 0.145, x + STUB / 2, y + 0.145)
+    box("Metal3", x - 0.145, y - TRACK / 2, x + 0.145, y + TRACK / 2)
+
+
+def via3(x, y):
+    box("Via3", x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+    box("Metal3", x - 0.145, y - TRACK / 2, x + 0.145, y + TRACK / 2)
+    box("Metal4", x - TRACK / 2, y - 0.145, x + TRACK / 2, y + 0.145)
+
+
+def via4(x, y):
+    box("Via4", x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+    box("Metal4", x - 0.145, y - TRACK / 2, x + 0.145, y + TRACK / 2)
+    box("Metal5", x - TRACK / 2, y - 0.145, x + TRACK / 2, y + 0.145)
+
+
+def stack(x, y, lower, upper, n=1):
+    """Vias from Metal<lower> up to Metal<upper>, n cuts side by side, on pads of the least metal area."""
+    half = 0.2 + (n - 1) * 0.205
+    for level in range(lower, upper):
+        for k in range(n):
+            [via1, via2, via3, via4][level - 1](x + (k - (n - 1) / 2) * 0.41, y)
+        for metal in ("Metal%d" % level, "Metal%d" % (level + 1)):
+            if metal != "Metal1":
+                box(metal, x - half, y - 0.2, x + half, y + 0.2)
+
+
+# Metal2 stubs and Metal4 columns are recorded, so that two nets never share a place
+STUBS = {"Metal2": [], "Metal4": []}
+
+
+def stub(layer, x, y1, y2, net, w=None):
+    w = w or (STUB if layer == "Metal2" else TRACK)
+    y1, y2 = min(y1, y2), max(y1, y2)
+    if (y2 - y1) * w < 0.15:
+        y1, y2 = (y1 + y2) / 2 - 0.3, (y1 + y2) / 2 + 0.3
+    for other in STUBS[layer]:
+        ox, oy1, oy2, onet, ow = other
+        if onet.split(":")[0] != net.split(":")[0] and abs(ox - x) < (w + ow) / 2 + 0.22 and y1 < oy2 + 0.22 and oy1 < y2 + 0.22:
+            raise AssertionError("%s %s at %.2f meets %s at %.2f" % (layer, net, x, onet, ox))
+    STUBS[layer].append((x, y1, y2, net, w))
+    vwire(layer, x, y1, y2, w)
+
+
+# TRACKS
+# (band, net): y and the points that land on it; drawn at the end from the first to the last point
+TRACKS = {}
+
+
+def band(name, nets, y0, pitch=PITCH):
+    for k, net in enumerate(nets):
+        TRACKS[name, net] = {"y": y0 + k * pitch, "xs": []}
+    return y0 + (len(nets) - 1) * pitch
+
+
+def land(band_name, net, x, y_from):
+    """A Metal2 stub from y_from to the track of net, with its Via2."""
+    track = TRACKS[band_name, net]
+    stub("Metal2", x, y_from, track["y"] + 0.145 * (1 if track["y"] > y_from else -1), net)
+    via2(x, track["y"])
+    track["xs"].append(x)
+
+
+def column(net, x, ends):
+    """A Metal4 column joining the tracks of net in the bands named in ends."""
+    ys = [TRACKS[b, net]["y"] for b in ends]
+    stub("Metal4", x, min(ys) - 0.145, max(ys) + 0.145, net)
+    for b in ends:
+        via3(x, TRACKS[b, net]["y"])
+        TRACKS[b, net]["xs"].append(x)
+
+
+def draw_tracks():
+    for (name, net), track in TRACKS.items():
+        if track["xs"]:
+            x1, x2 = min(track["xs"]) - 0.145, max(track["xs"]) + 0.145
+            if x2 - x1 < 0.6:
+                x1, x2 = (x1 + x2) / 2 - 0.3, (x1 + x2) / 2 + 0.3
+            hwire("Metal3", x1, x2, track["y"])
+
+
+# DEVICES
+def mos(name, x, y_edge, s, sd_band=None, tap=None, gate_band=None, dummy=False):
+    """One transistor with its active's gate-side edge at y_edge; s = +1 puts the gate above.
+    Strips whose net is that of tap reach the tap row on Metal1; the others land on sd_band."""
+    kind, w, l, ng = SIZES[name]
+    cell = pcell(kind, w="%gu" % w, l="%gu" % l, ng=ng)
+    finger = w / ng
+    y0 = y_edge - finger if s > 0 else y_edge
+    trans = pya.DTrans(pya.DVector(x, y0))
+    place(cell, trans)
+    gate, *nets = NETS.get(name, ("vss", "vss", "vss"))
+    polys = shapes_of(cell, "GatPoly", trans)
+    polys = [p for p in polys if p.height() > finger]
+
+    # gate bar beyond the active, contacts on every finger
+    cxs = [p.center().x for p in polys]
+    box("GatPoly", cxs[0] - 0.15, y_edge + s * 0.12, cxs[-1] + 0.15, y_edge + s * 0.60)
+    for cx in cxs:
+        box("Cont", cx - 0.08, y_edge + s * 0.33, cx + 0.08, y_edge + s * 0.49)
+    box("Metal1", cxs[0] - 0.15, y_edge + s * 0.25, cxs[-1] + 0.15, y_edge + s * 0.63)
+
+    strips = shapes_of(cell, "Metal1", trans)
+    strips = [b for b in strips if b.height() >= finger - 0.01]
+    end_of = (lambda b: b.bottom) if s > 0 else (lambda b: b.top)
+    if dummy:
+        # gate, sources and drains all on the tap
+        first = strips[0]
+        box("Metal1", first.left, first.center().y, first.right, y_edge + s * 0.44)
+        box("Metal1", first.left, y_edge + s * 0.25, cxs[0], y_edge + s * 0.63)
+    else:
+        # the gate lands from the finger nearest the array's centre, so that mirrored devices match
+        gx = min(cxs, key=abs)
+        via1(gx, y_edge + s * 0.44)
+        land(gate_band, gate, gx, y_edge + s * 0.44)
+    for i, b in enumerate(strips):
+        net = "vss" if dummy else nets[i % 2]
+        cx, end = b.center().x, end_of(b)
+        if tap and net == tap[0]:
+            box("Metal1", cx - 0.08, end, cx + 0.08, tap[1])
+            continue
+        vy = end - s * 0.2
+        box("Metal1", cx - 0.125, end, cx + 0.125, end - s * 0.4)
+        via1(cx, vy)
+        land(sd_band, net, cx, vy)
+    active = shapes_of(cell, "Activ", trans)[0]
+    return active
+
+
+def width_of(name):
+    kind, w, l, ng = SIZES[name]
+    return shapes_of(pcell(kind, w="%gu" % w, l="%gu" % l, ng=ng), "Activ")[0].width()
+
+
+def tap_row(kind, x1, x2, y, net, text=False):
+    """A ptap1 or ntap1 row from x1 to x2, its active from y to y + 1; returns the Metal1 centre."""
+    cell = pcell(kind, w="%gu" % round(x2 - x1, 2), l="1u")
+    place(cell, pya.DTrans(pya.DVector(x1, y)))
+    if text:
+        label("Metal1", net, x1 + 0.5, y + 0.5)
+    return y + 0.5
+
+
+def resistor(name, x, y, rotate=False):
+    """A resistor with its body's lower-left corner at (x, y), upright or turned to lie along x.
+    Returns its two contact pads: (bottom, top) or (left, right)."""
+    kind, w, l = RESISTORS[name]
+    cell = pcell(kind, w="%gu" % w, l="%gu" % l, b=0)
+    trans = pya.DTrans(1, False, pya.DVector(x + l, y)) if rotate else pya.DTrans(pya.DVector(x, y))
+    place(cell, trans)
+    pads = shapes_of(cell, "Metal1", trans)
+    return sorted(pads, key=lambda b: (b.center().x, b.center().y) if rotate else (b.center().y, b.center().x))
+
+
+# CORE: TRIODE ROW, CHANNEL, FOLLOWER ROW
+tri_w, fol_w = width_of("M1a"), width_of("M5a")
+col_w = max(tri_w, fol_w)
+col_pitch = col_w + QUAD_GAP
+col_x = [(k - (len(QUAD) - 1) / 2) * col_pitch for k in range(len(QUAD))]
+core_half = col_x[-1] + col_w / 2
+
+y = band("low", BAND_LOW, 0.5, GATE_PITCH)
+Y_T = y + 1.2                                   # triode actives, gate side
+Y_T_TOP = Y_T + SIZES["M1a"][1] / SIZES["M1a"][3]
+Y_PTAP_CORE = Y_T_TOP + 0.7
+y_ptap_core = Y_PTAP_CORE + 0.5
+y = band("channel", BAND_CHANNEL, Y_PTAP_CORE + 1.7)
+Y_F = y + 0.7                                   # follower actives, source side
+Y_F_TOP = Y_F + SIZES["M5a"][1] / SIZES["M5a"][3]
+Y_HIGH_TOP = band("high", BAND_HIGH, Y_F_TOP + 1.2, GATE_PITCH)
+
+for k, unit in enumerate(QUAD):
+    if unit == "D":
+        triode, follower = "DT%d" % k, "DF%d" % k
+        SIZES[triode], SIZES[follower] = SIZES["M1a"], SIZES["M5a"]
+    else:
+        triode, follower = TRIODE[unit[0]] + unit[1], FOLLOWER[unit[0]] + unit[1]
+    core_tap = ("vss", y_ptap_core)
+    mos(triode, col_x[k] - tri_w / 2, Y_T, -1, "channel", core_tap, "low", unit == "D")
+    mos(follower, col_x[k] - fol_w / 2, Y_F_TOP, +1, "channel", core_tap, "high", unit == "D")
+
+tap_row("ptap1", -core_half, core_half, Y_PTAP_CORE, "vss")
+
+# gate columns at the ends: gp on the left, gn on the right, each fed from its own capacitor
+X_GATE_COLUMN = core_half + 1.0
+column("gp", -X_GATE_COLUMN, ["low", "high"])
+column("gn", X_GATE_COLUMN, ["low", "high"])
+# every track of a band as long as its partner's
+inner = max(abs(x) for x in col_x[1:-1])
+for net, side in (("gp", -1), ("gn", 1)):
+    TRACKS["low", net]["xs"] += [side * (X_GATE_COLUMN + 1.5), -side * inner]
+for net in BAND_CHANNEL:
+    TRACKS["channel", net]["xs"] += [-inner - 0.51, inner + 0.51]
+X_VSS = (col_x[0] + col_x[1]) / 2              # vss columns, in the gaps next to the dummies
+
+# LOAD RESISTORS
+# the rsil pair lies along x, one above the other, shifted apart so that each end has a free way
+# up or down; the rppd pair stands above them, mirrored
+Y_VR = Y_HIGH_TOP + 2.0                         # far enough from gp to leave gn its match
+band("resistors", ["vr"], Y_VR)
+kind, w, l = RESISTORS["RSp"]
+Y_RS = Y_VR + 0.9
+RS_SHIFT = 1.5
+rsp = resistor("RSp", -l / 2 - RS_SHIFT, Y_RS, rotate=True)
+rsn = resistor("RSn", -l / 2 + RS_SHIFT, Y_RS + 1.3, rotate=True)
+kind, w_rl, l_rl = RESISTORS["RLp"]
+Y_RL = Y_RS + 1.3 + 0.68 + 0.61 + 0.5
+x_rl = rsp[0].center().x - 0.3                   # RLp's left edge, over RSp's left end
+rlp = resistor("RLp", x_rl, Y_RL)
+rln = resistor("RLn", -x_rl - w_rl, Y_RL)
+Y_LOAD = Y_RL + l_rl + 0.43 + 1.0
+Y_LOAD_TOP = band("load", BAND_LOAD, Y_LOAD)
+
+# rlp and rln from the rsil ends up to the rppd
+for pad_rs, pad_rl in ((rsp[0], rlp[0]), (rsn[1], rln[0])):
+    x = pad_rs.center().x
+    via1(x, pad_rs.center().y)
+    via1(x, pad_rl.center().y)
+    stub("Metal2", x, pad_rs.center().y, pad_rl.center().y, "rl%d" % (x > 0))
+# vr ends down to their track
+for pad in (rsp[1], rsn[0]):
+    via1(pad.center().x, pad.center().y)
+    land("resistors", "vr", pad.center().x, pad.center().y)
+TRACKS["resistors", "vr"]["xs"] += [x_rl, -x_rl]
+# outputs from the top of each rppd
+for pad, net, side in ((rlp[1], "outp", -1), (rln[1], "outn", 1)):
+    x = pad.center().x + side * (w_rl / 2 - 0.6)
+    via1(x, pad.center().y)
+    land("load", net, x, pad.center().y)
+
+# PMOS LOADS
+widths = [width_of(name) for name in LOADS]
+row_w = sum(widths) + LOAD_GAP * (len(LOADS) - 1)
+Y_NTAP = Y_LOAD_TOP + 0.7
+Y_P = Y_NTAP + 1.0 + 0.7                         # PMOS actives, drain side
+Y_P_TOP = Y_P + SIZES["Ml1a"][1] / SIZES["Ml1a"][3]
+Y_GATES_TOP = band("gates", BAND_GATES + ["test", "testb"], Y_P_TOP + 1.2)
+x = -row_w / 2
+for name, width in zip(LOADS, widths):
+    mos(name, x, Y_P_TOP, +1, "load", ("vdd", Y_NTAP + 0.5), "gates")
+    x += width + LOAD_GAP
+load_half = row_w / 2 + 0.5
+X_COLUMN = load_half + 0.9                       # x and pg columns beside the load row
+X_VDD = X_COLUMN + 2.0
+tap_row("ntap1", -X_VDD - 0.5, X_VDD + 0.5, Y_NTAP, "vdd", text=True)
+box("NWell", -X_VDD - 0.8, Y_NTAP - 0.3, X_VDD + 0.8, Y_P_TOP + 0.4)
+
+# outputs up from the channel through the middle of the follower row
+column("outp", (col_x[3] + col_x[4]) / 2, ["channel", "load"])
+column("outn", (col_x[5] + col_x[6]) / 2, ["channel", "load"])
+
+# REFERENCE AND REPLICA
+widths = [width_of(name) for name in REFERENCE]
+row_w = sum(widths) + REFERENCE_GAP * (len(REFERENCE) - 1)
+Y_R = Y_GATES_TOP + 1.2                          # gate side
+Y_R_TOP = Y_R + max(SIZES[name][1] / SIZES[name][3] for name in REFERENCE)
+Y_REF_TOP = band("reference", BAND_REFERENCE, Y_R_TOP + 0.7)
+Y_PTAP_TOP = Y_REF_TOP + 0.7
+x = -row_w / 2
+for name, width in zip(REFERENCE, widths):
+    mos(name, x, Y_R, -1, "reference", ("vss", Y_PTAP_TOP + 0.5), "gates")
+    x += width + REFERENCE_GAP
+tap_row("ptap1", -load_half, load_half, Y_PTAP_TOP, "vss", text=True)
+
+column("x", -X_COLUMN, ["load", "gates", "reference"])
+column("pg", X_COLUMN, ["load", "gates", "reference"])
+
+# core ptap up to the top one, through the gaps next to the dummies, taking the shields
+shields = [("low", "vss:low"), ("channel", "vss:middle"), ("channel", "vss:top"), ("high", "vss:high")]
+for side in (-1, 1):
+    xv = side * X_VSS
+    stack(xv, y_ptap_core, 1, 4, 2)
+    stub("Metal4", xv, TRACKS["low", "vss:low"]["y"] - 0.145, Y_PTAP_TOP + 0.5, "vss", SUPPLY)
+    stack(xv, Y_PTAP_TOP + 0.5, 1, 4, 2)
+    for band_name, net in shields:
+        via3(xv, TRACKS[band_name, net]["y"])
+        TRACKS[band_name, net]["xs"].append(xv)
+
+# COUPLING CAPACITORS
+# top plate on rfp and rfn, the Metal5 bottom plate is the gate node; each beside its own end of
+# the core, fed into the lower gate track by a Metal5 tab
+X_CAP = X_VDD + 1.6                           # inner edge of each bottom plate
+cap = pcell("cmim", w="%gu" % CC, l="%gu" % CC)
+Y_CAP = -4.0                                    # bottom of the MIM
+for net, side, rf in (("gp", -1, "rfp"), ("gn", 1, "rfn")):
+    x0 = -X_CAP - CC - 0.6 if side < 0 else X_CAP + 0.6
+    place(cap, pya.DTrans(pya.DVector(x0, Y_CAP)))
+    label("TopMetal1", rf, x0 + CC / 2, Y_CAP + CC / 2)
+    y = TRACKS["low", net]["y"]
+    xt = side * (X_GATE_COLUMN + 1.5)
+    box("Metal5", side * (X_CAP + 0.6), y - 0.5, xt, y + 0.5)
+    stack(xt, y, 3, 5)
+Y_CAP_TOP = Y_CAP + CC + 0.6                     # top of the bottom plate
+
+
+# MODE SWITCHES AND GATE BIAS
+# one cell above each capacitor, p side on the left; its gate tracks are those of the load
+# row's gate band, carried out to both sides
+def side_cell(side, p):
+    net = {"c": "c" + p, "tap": "tap" + p, "x": "x", "g": "g" + p}
+    sw, swp = "sw" + p, "swp" + p
+    y_gate = TRACKS["gates", "test"]["y"]
+    # NMOS row under the gate tracks, PMOS row above them
+    y_n = y_gate - 1.2                           # NMOS active top
+    y_n0 = y_n - 1.0
+    y_band = y_n0 - 0.7 - (len(BAND_SWITCH) - 1) * PITCH
+    band(sw, [net[k] for k in BAND_SWITCH], y_band)
+    y_ptap = y_band - 0.7 - 1.0
+    y_p = TRACKS["gates", "testb"]["y"] + 1.2    # PMOS active bottom
+    y_p1 = y_p + 2.0
+    y_bandp = band(swp, [net[k] for k in reversed(BAND_SWITCH)], y_p1 + 0.7)
+    y_ntap = y_bandp + 0.7
+    inner = side * (X_CAP + 5.0)
+    xs = sorted([inner, inner + side * 3.0])
+    for name, x in zip(["Msx" + p, "Mst" + p], xs):
+        mos(name, x, y_n, +1, sw, None, "gates")
+    for name, x in zip(["Msx" + p + "p", "Mst" + p + "p"], xs):
+        mos(name, x + 1.2, y_p, -1, swp, None, "gates")
+    x1, x2 = min(xs) - 1.0, max(xs) + 3.0
+    tap_row("ptap1", x1, x2, y_ptap, "vss")
+    tap_row("ntap1", x1, x2, y_ntap, "vdd")
+    box("NWell", x1 - 0.3, y_p - 0.5, x2 + 0.3, y_ntap + 1.3)
+    # joins between the two switch bands, outside the cell
+    outer = side * (X_CAP + 13.5)
+    for k, key in enumerate(["c", "tap"]):
+        column(net[key], outer + side * k * 0.8, [sw, swp])
+    if side < 0:
+        column("x", -X_COLUMN, [sw, swp])
+    else:
+        column("x", X_COLUMN + 0.8, ["reference", sw, swp])
+
+    # gate bias and divider, on two lines between the capacitor and the cell
+    kind, w, l = RESISTORS["Rb" + p]
+    y1 = Y_CAP_TOP + 1.0
+    xb = side * (X_CAP + 1.0) if side > 0 else side * (X_CAP + 1.0) - l
+    rb = resistor("Rb" + p, xb, y1, rotate=True)
+    hot, cold = (rb[1], rb[0]) if side < 0 else (rb[0], rb[1])
+    xh, yh = hot.center().x, hot.center().y
+    stack(xh, yh, 1, 5)
+    box("Metal5", xh - 0.5, Y_CAP_TOP - 1.0, xh + 0.5, yh + 0.2)
+    via1(cold.center().x, cold.center().y)
+    land(sw, net["c"], cold.center().x, cold.center().y)
+    kind, w, l1 = RESISTORS["R1" + p]
+    x_r1 = side * (X_CAP + CC - 3.0) - (l1 if side > 0 else 0)
+    r1 = resistor("R1" + p, x_r1, y1, rotate=True)
+    far, near = (r1[0], r1[1]) if side < 0 else (r1[1], r1[0])
+    label("Metal1", "t" + p, far.center().x, far.center().y)
+    via1(near.center().x, near.center().y)
+    land(sw, net["tap"], near.center().x, near.center().y)
+    kind, w, l2 = RESISTORS["R2" + p]
+    y2 = y1 + 2.0
+    x_r2 = side * (X_CAP + 3.0) - (l2 if side < 0 else 0)
+    r2 = resistor("R2" + p, x_r2, y2, rotate=True)
+    far, near = (r2[0], r2[1]) if side < 0 else (r2[1], r2[0])
+    for pad, key in ((far, "tap"), (near, "x")):
+        via1(pad.center().x, pad.center().y)
+        land(sw, net[key], pad.center().x, pad.center().y)
+    return y_ptap, y_ntap, x1, x2
+
+
+cells = [side_cell(-1, "p"), side_cell(1, "n")]
+for name in ("test", "testb"):
+    TRACKS["gates", name]["xs"] += [-X_CAP - 1.0, X_CAP + 1.0]
+    label("Metal3", name, 0.0, TRACKS["gates", name]["y"])
+
+# SUPPLIES
+# Metal5 rails above everything: vss, then vdd
+Y_VSS = Y_PTAP_TOP + 2.0
+Y_VDD = Y_VSS + 2.5
+x_rail = max(abs(c[3]) for c in cells) + 1.0
+box("Metal5", -x_rail, Y_VSS - 1.0, x_rail, Y_VSS + 1.0)
+box("Metal5", -x_rail, Y_VDD - 1.0, x_rail, Y_VDD + 1.0)
+for x in (-load_half + 1.0, 0.0, load_half - 1.0):
+    stack(x, Y_PTAP_TOP + 0.5, 1, 4, 2)
+    stub("Metal4", x, Y_PTAP_TOP + 0.5, Y_VSS, "vss", SUPPLY)
+    stack(x, Y_VSS, 4, 5, 2)
+for side in (-1, 1):
+    xv = side * X_VDD
+    stack(xv, Y_NTAP + 0.5, 1, 4, 2)
+    stub("Metal4", xv, TRACKS["load", "vdd:shield"]["y"] - 0.145, Y_VDD, "vdd", SUPPLY)
+    via3(xv, TRACKS["load", "vdd:shield"]["y"])
+    TRACKS["load", "vdd:shield"]["xs"].append(xv)
+    stack(xv, Y_VDD, 4, 5, 2)
+for y_ptap, y_ntap, x1, x2 in cells:
+    for y, net, x, rail in ((y_ptap, "vss", x1 + 0.6, Y_VSS), (y_ntap, "vdd", x2 - 0.6, Y_VDD)):
+        stack(x, y + 0.5, 1, 4)
+        stub("Metal4", x, y + 0.5, rail, net)
+        via4(x, rail)
+
+# PORTS
+for net, band_name in (("outp", "load"), ("outn", "load"), ("x", "reference"), ("vbn", "gates"), ("vr", "resistors")):
+    label("Metal3", net, min(TRACKS[band_name, net]["xs"]) + 0.1, TRACKS[band_name, net]["y"])
+
+out = os.path.join("build", "gds", "squarer.gds")
+os.makedirs(os.path.dirname(out), exist_ok=True)
+draw_tracks()
+ly.write(out)
+print("wrote %s: %.1f x %.1f um" % (out, top.dbbox().width(), top.dbbox().height()))
