@@ -79,20 +79,18 @@ GATE_PITCH = 2.0        # gp and gn apart, to cut their coupling
 SUPPLY = 1.0            # width of the Metal4 supply columns, about 1 mA each
 # A name after a colon marks a shield, so that each output and gate track has like neighbours.
 BAND_LOW = ["vss:low", "gn", "gp"]
-BAND_CHANNEL = ["s1", "s2", "s3", "s4", "vss:middle", "outn", "outp", "vss:top"]
+BAND_CHANNEL = ["s1", "s2", "s3", "s4", "vss:middle", "outn", "outp"]
 BAND_HIGH = ["gn", "gp", "vss:high"]
 BAND_LOAD = ["pg", "x", "vdd:shield", "outp", "outn"]
 BAND_GATES = ["pg", "x", "vbn"]
 BAND_REFERENCE = ["pg", "x", "sr"]
-# switch cell beside the core, one each side
+# mode-switch cell above each capacitor
 BAND_SWITCH = ["tap", "c", "x"]
-BAND_SWITCH_GATES = ["test", "testb"]
 
 L = {name: (num, dt) for name, num, dt in [
     ("Activ", 1, 0), ("GatPoly", 5, 0), ("Cont", 6, 0), ("NWell", 31, 0),
     ("Metal1", 8, 0), ("Via1", 19, 0), ("Metal2", 10, 0), ("Via2", 29, 0), ("Metal3", 30, 0),
-    ("Via3", 49, 0), ("Metal4", 50, 0), ("Via4", 66, 0), ("Metal5", 67, 0),
-    ("TopVia1", 125, 0), ("TopMetal1", 126, 0)]}
+    ("Via3", 49, 0), ("Metal4", 50, 0), ("Via4", 66, 0), ("Metal5", 67, 0), ("TopMetal1", 126, 0)]}
 TEXT = {"Metal1": (8, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25), "TopMetal1": (126, 25)}
 
 ly = pya.Layout()
@@ -270,8 +268,6 @@ def mos(name, x, y_edge, s, sd_band=None, tap=None, gate_band=None, dummy=False)
         box("Metal1", cx - 0.125, end, cx + 0.125, end - s * 0.4)
         via1(cx, vy)
         land(sd_band, net, cx, vy)
-    active = shapes_of(cell, "Activ", trans)[0]
-    return active
 
 
 def width_of(name):
@@ -413,7 +409,7 @@ column("x", -X_COLUMN, ["load", "gates", "reference"])
 column("pg", X_COLUMN, ["load", "gates", "reference"])
 
 # core ptap up to the top one, through the gaps next to the dummies, taking the shields
-shields = [("low", "vss:low"), ("channel", "vss:middle"), ("channel", "vss:top"), ("high", "vss:high")]
+shields = [("low", "vss:low"), ("channel", "vss:middle"), ("high", "vss:high")]
 for side in (-1, 1):
     xv = side * X_VSS
     stack(xv, y_ptap_core, 1, 4, 2)
@@ -444,7 +440,7 @@ Y_CAP_TOP = Y_CAP + CC + 0.6                     # top of the bottom plate
 # one cell above each capacitor, p side on the left; its gate tracks are those of the load
 # row's gate band, carried out to both sides
 def side_cell(side, p):
-    net = {"c": "c" + p, "tap": "tap" + p, "x": "x", "g": "g" + p}
+    net = {"c": "c" + p, "tap": "tap" + p, "x": "x"}
     sw, swp = "sw" + p, "swp" + p
     y_gate = TRACKS["gates", "test"]["y"]
     # NMOS row under the gate tracks, PMOS row above them
@@ -457,13 +453,12 @@ def side_cell(side, p):
     y_p1 = y_p + 2.0
     y_bandp = band(swp, [net[k] for k in reversed(BAND_SWITCH)], y_p1 + 0.7)
     y_ntap = y_bandp + 0.7
-    inner = side * (X_CAP + 5.0)
-    xs = sorted([inner, inner + side * 3.0])
+    xs = [side * (X_CAP + 5.0), side * (X_CAP + 8.0)]
     for name, x in zip(["Msx" + p, "Mst" + p], xs):
         mos(name, x, y_n, +1, sw, None, "gates")
     for name, x in zip(["Msx" + p + "p", "Mst" + p + "p"], xs):
-        mos(name, x + 1.2, y_p, -1, swp, None, "gates")
-    x1, x2 = min(xs) - 1.0, max(xs) + 3.0
+        mos(name, x + side * 1.2, y_p, -1, swp, None, "gates")
+    x1, x2 = min(xs) - 2.0, max(xs) + 3.0
     tap_row("ptap1", x1, x2, y_ptap, "vss")
     tap_row("ntap1", x1, x2, y_ntap, "vdd")
     box("NWell", x1 - 0.3, y_p - 0.5, x2 + 0.3, y_ntap + 1.3)
