@@ -1254,3 +1254,141 @@ What failed there:
 
 These stay on the pending list under crossed_corners. The noise bench at ss_cold_bcs and
 ff_hot_low_wcs first ran out of its time beside the CI run and was run again alone.
+
+Squarer layout
+--------------
+
+layout/squarer.py draws the squarer from the kit's PCells (`make gds` writes
+build/gds/squarer.gds, and `make doc-layout` renders doc/squarer_layout.png from it).
+Every device size sits in the two tables at the top of the script, and the placement
+follows the widths that the PCells return, so a new width, finger count or length of
+the quads or the load resistors is a table edit. The script was built again with the
+triode quad at 12/0.13 um in 3 um fingers, at 6/0.25 um and at 8/0.18 um, with followers
+of 16 to 24 um and RL at 3.2 um, and each variant passed DRC.
+
+The two coupling MIMs sit left and right of a central column, each beside its own end
+of the core, and a Metal5 tab from each bottom plate feeds that side's lower gate
+track. The column holds, from the bottom up:
+
+- the lower gate band (gn, gp) under the triode row;
+- the triode row and the follower row, facing a channel that holds the core's ptap,
+  the tracks s1 to s4 and the two outputs;
+- the upper gate band (gn, gp);
+- the load resistors, with vr under them;
+- the pg, x and output tracks, the ntap and the PMOS load row;
+- the gate band of the loads, then the reference row (Mn0a, Mr1, Mr2, Mn0b) under the
+  top ptap;
+- the vss and vdd rails on Metal5.
+
+Above each capacitor a small cell holds that side's four mode switches, with Rb and the
+test divider lying along x between the cell and the capacitor. The hot end of Rb drops
+to the bottom plate under it. The test and testb tracks run through the load row's gate
+band to both cells.
+
+Matching:
+
+- Each column of the core holds a triode device under the follower of the same branch,
+  in the order dummy, 1a, 2a, 3a, 4a, 4b, 3b, 2b, 1b, dummy. The a and b halves of every
+  branch sit mirrored about the centre, so the four branches of both quads share one
+  centroid. The dummies have every terminal on vss.
+- The PMOS row runs Mpr, l1a, l2a, l1b, l2b, l2c, l1c, l2d, l1d, Mp0, so the two outputs'
+  loads interleave about one centroid.
+- RLp and RLn stand side by side, mirrored. RSp and RSn lie along x, one above the other,
+  shifted 3 um apart so that each end has a free way to its net.
+- gp enters from the left and gn from the right. The lower gate band has gp nearer the
+  triode row and the upper band gn nearer the followers, so the two nets have the same
+  stub and track lengths. vss shields lie outside both gate bands and between the s
+  tracks and the outputs, and a vdd shield lies beside the outputs in the load band.
+- The channel puts outn further from the followers and the load band puts outp further
+  from the loads, so the longer stubs of one output in one band balance those of the
+  other.
+
+`signoff run signoff/squarer.toml` on the current layout passes DRC with no error and
+LVS with a match, and gives an area of 135.2 by 81.4 um (11,002 um^2) with 352.7 fF of
+wiring. The wiring of the named nets (fF, `signoff extract signoff/squarer.toml squarer`)
+against the estimates that the schematic carried until now:
+
+==========  ==========  ========
+Net         Extracted   Estimate
+==========  ==========  ========
+gp, gn      32.9, 32.4  10
+s1, s2      16.1, 16.2  none
+s3, s4      17.2, 15.3  none
+outp, outn  39.9, 41.1  15
+x           29.8        5
+==========  ==========  ========
+
+Of gp's 32.9 fF, 16.6 fF is the bottom plate to the substrate and 2.3 fF its fringe to
+the top plate (Magic's extraction of one 40 um cmim alone). Each s node takes 5.9 to
+7.1 fF from its own output, of which about 4 fF lies in the strips of its two followers
+(2.0 fF in an extraction of one follower alone).
+
+The row squarer_square_law (bench/squarer_law.spice) drives the squarer alone with its
+bias block and the Gm cell's schematic as its load, the Gm outputs held at VCMO, and
+compares 50 and 250 mV bursts at 4 GHz. Its limit of 9.6% is the channel's 10% less the
+0.4% that the architecture gives the Gm cell's third-order error. The same run gives the squarer's own full scale,
+the differential output for the 250 mV burst less the zero reading. The schematic
+column is from `signoff sim` before the wire loads were taken out.
+
+======  ============  ==========  ====================  ==================
+Corner  Error, drawn  Schematic   Full scale, drawn     Schematic
+======  ============  ==========  ====================  ==================
+tt      5.41%         5.64%       62.1 mV               66.5 mV
+ss      7.21%         7.69%       63.0 mV               67.1 mV
+ff      5.82%         6.03%       57.3 mV               61.1 mV
+======  ============  ==========  ====================  ==================
+
+The channel's dynamic_range bench at tt (`signoff sim signoff/channel.toml dynamic_range
+--corner tt`, extracted squarer and pairs, about 10 minutes) printed these before it
+stopped, against the same bench on the schematic squarer with its wire-load estimates:
+
+=========================  =================  ===============
+Figure                     Extracted squarer  Schematic
+=========================  =================  ===============
+square_law_error_pct       6.52               6.85
+square_law_error_12mv_pct  6.95               7.46
+square_law_error_over_pct  8.46               8.95
+over_full_scale_mv (A, B)  102.2, 102.8       109.1, 109.6
+margin_input_mv            15.2               8.3
+margin_ncascode_mv         29.6               13.1
+margin_pcascode_mv         6.1                -7.3
+margin_load_mv             13.3               13.2
+margin_sink_mv             12.9               5.5
+margin_triode_mv           no figure          -144
+full scale, 250 mV (A, B)  265.4, 265.6 mV    286.3, 286.5 mV
+=========================  =================  ===============
+
+The full scale row is the held value of the 250 mV burst less the zero reading, taken
+with `python3 -m measure held` from each run's dynamic_range.txt. The margins are taken
+through the largest burst, whose held output is now smaller.
+
+What failed on the way:
+
+- The first extraction split gp and gn, each into the capacitor with its Rb and the
+  gate tracks. The Metal5 tab started 0.6 um outside the bottom plate because of a sign
+  slip. The tab now overlaps the plate.
+- The switch PMOS wells were not on vdd, because the vdd columns beside the load row
+  stood next to its ntap and not on it. The ntap now reaches under them.
+- DRC found the rppd resistors of the divider 1.6 um apart, under the pSD, EXTBlock
+  (0.31 um) and SalBlock (0.42 um) spacings, the rsil pair's EXTBlock 0.3 um from the
+  rppd pair's pSD, and single-cut via pads under the least Metal2 to Metal4 area of
+  0.144 um^2. The lines are now 2.0 um apart, the rppd pair 0.2 um further up, and every
+  via stack has 0.4 um pads, with short stubs and tracks drawn at least 0.6 um long.
+- The full LVS refused the schematic's ideal wire loads (Xwgp, Xwgn, Xwop, Xwon, Xwx),
+  which `signoff extract` had passed over. They are gone from circuit/squarer.spice.
+- The first extraction that matched had outn at 43.9 fF against 40.4 fF for outp, and
+  gp at 1.4 fF to vr where gn had none. The shields and the reversed order of the load
+  band above brought the outputs within 1.2 fF and the gates within 0.5 fF.
+- Full scale falls by 7% with the drawn squarer. In scratch runs of the squarer_law deck
+  at tt on an earlier cut of this layout (full scale 61.8 mV), with capacitors dropped
+  from its extracted netlist, full scale was 68.9 mV with no wiring at all, 65.6 mV
+  without the wiring of gp and gn, 64.5 mV without that of s1 to s4, and 62.2 mV with the
+  bottom plates' 11 fF to the substrate moved to rfp and rfn. Cc is nearly a short at
+  4 GHz, so load on rfp acts almost as load on gp, and turning the MIMs over would gain
+  under 1%. The loss is in the gate and s-node wiring and is not recovered in this change.
+- With the squarer drawn, the channel benches lose their triode margins.
+  bench/include/margins.inc probes @n.xch.xsq.xm1a and the other triode devices by their
+  schematic names, which the extracted netlist does not keep (signoff numbers its
+  devices X0, X1 and so on, one device per finger), so ngspice stops on those lines and
+  signoff takes no figure from the run. The dynamic_range run above is one such run.
+  This is open.
