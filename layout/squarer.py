@@ -303,22 +303,22 @@ col_x = [(k - (len(QUAD) - 1) / 2) * col_pitch for k in range(len(QUAD))]
 core_half = col_x[-1] + col_w / 2
 
 y = band("low", BAND_LOW, 0.5, GATE_PITCH)
-Y_T = y + 1.2                                   # triode actives, gate side
+Y_T = y + 1.2                                   # bottom of the triode actives
 Y_T_TOP = Y_T + SIZES["M1a"][1] / SIZES["M1a"][3]
 Y_PTAP_CORE = Y_T_TOP + 0.7
 y_ptap_core = Y_PTAP_CORE + 0.5
 y = band("channel", BAND_CHANNEL, Y_PTAP_CORE + 1.7)
-Y_F = y + 0.7                                   # follower actives, source side
+Y_F = y + 0.7                                   # bottom of the follower actives
 Y_F_TOP = Y_F + SIZES["M5a"][1] / SIZES["M5a"][3]
 Y_HIGH_TOP = band("high", BAND_HIGH, Y_F_TOP + 1.2, GATE_PITCH)
 
+core_tap = ("vss", y_ptap_core)
 for k, unit in enumerate(QUAD):
     if unit == "D":
         triode, follower = "DT%d" % k, "DF%d" % k
         SIZES[triode], SIZES[follower] = SIZES["M1a"], SIZES["M5a"]
     else:
         triode, follower = TRIODE[unit[0]] + unit[1], FOLLOWER[unit[0]] + unit[1]
-    core_tap = ("vss", y_ptap_core)
     mos(triode, col_x[k] - tri_w / 2, Y_T, -1, "channel", core_tap, "low", unit == "D")
     mos(follower, col_x[k] - fol_w / 2, Y_F_TOP, +1, "channel", core_tap, "high", unit == "D")
 
