@@ -8,31 +8,42 @@ SIZES = {
     "M2a": ("nmos", 6, 0.13, 2), "M2b": ("nmos", 6, 0.13, 2),
     "M3a": ("nmos", 6, 0.13, 2), "M3b": ("nmos", 6, 0.13, 2),
     "M4a": ("nmos", 6, 0.13, 2), "M4b": ("nmos", 6, 0.13, 2),
-    "M5a": ("nmos", 20, 0.13, 4), "M5b": ("nmos", 20, 0.13, 4),     # follower quad
-    "M6a": ("nmos", 20, 0.13, 4), "M6b": ("nmos", 20, 0.13, 4),
-    "M7a": ("nmos", 20, 0.13, 4), "M7b": ("nmos", 20, 0.13, 4),
-    "M8a": ("nmos", 20, 0.13, 4), "M8b": ("nmos", 20, 0.13, 4),
-    "Mr1": ("nmos", 3, 0.13, 1), "Mr2": ("nmos", 10, 0.13, 2),      # replica
+    "M5a": ("nmos", 16, 0.13, 4), "M5b": ("nmos", 16, 0.13, 4),     # follower quad
+    "M6a": ("nmos", 16, 0.13, 4), "M6b": ("nmos", 16, 0.13, 4),
+    "M7a": ("nmos", 16, 0.13, 4), "M7b": ("nmos", 16, 0.13, 4),
+    "M8a": ("nmos", 16, 0.13, 4), "M8b": ("nmos", 16, 0.13, 4),
+    "Mr1": ("nmos", 3, 0.13, 1), "Mr2": ("nmos", 8, 0.13, 2),       # replica
     "Mn0a": ("nmos", 40, 2, 4), "Mn0b": ("nmos", 40, 2, 4),         # load current reference
     "Mp0": ("pmos", 20, 0.5, 2), "Mpr": ("pmos", 20, 0.5, 2),
+    "My": ("nmos", 40, 2, 4), "Myr": ("nmos", 40, 2, 4),            # follower bias
+    "Myd": ("pmos", 10, 2, 1), "Myx": ("pmos", 10, 2, 1),
     "Ml1a": ("pmos", 40, 0.5, 4), "Ml1b": ("pmos", 40, 0.5, 4),     # loads
-    "Ml1c": ("pmos", 40, 0.5, 4), "Ml1d": ("pmos", 40, 0.5, 4),
+    "Ml1c": ("pmos", 40, 0.5, 4), "Ml1d": ("pmos", 30, 0.5, 3),
     "Ml2a": ("pmos", 40, 0.5, 4), "Ml2b": ("pmos", 40, 0.5, 4),
-    "Ml2c": ("pmos", 40, 0.5, 4), "Ml2d": ("pmos", 40, 0.5, 4),
-    "Msxp": ("nmos", 1, 0.13, 1), "Msxn": ("nmos", 1, 0.13, 1),     # mode switches
-    "Mstp": ("nmos", 1, 0.13, 1), "Mstn": ("nmos", 1, 0.13, 1),
-    "Msxpp": ("pmos", 2, 0.13, 1), "Msxnp": ("pmos", 2, 0.13, 1),
-    "Mstpp": ("pmos", 2, 0.13, 1), "Mstnp": ("pmos", 2, 0.13, 1),
+    "Ml2c": ("pmos", 40, 0.5, 4), "Ml2d": ("pmos", 30, 0.5, 3),
+    "Mkp": ("nmos", 10, 2, 1), "Mkn": ("nmos", 10, 2, 1),           # test-tap sinks
 }
+for p in "pn":
+    SIZES.update({                                                  # mode switches
+        "Msx" + p: ("nmos", 1, 0.13, 1), "Mst" + p: ("nmos", 1, 0.13, 1),
+        "Msy" + p: ("nmos", 1, 0.13, 1), "Msf" + p: ("nmos", 1, 0.13, 1),
+        "Msx" + p + "p": ("pmos", 2, 0.13, 1), "Mst" + p + "p": ("pmos", 2, 0.13, 1),
+        "Msy" + p + "p": ("pmos", 2, 0.13, 1), "Msf" + p + "p": ("pmos", 2, 0.13, 1),
+        "Mt" + p: ("nmos", 2, 0.13, 1),
+    })
 # name: kind, w, l
 RESISTORS = {
     "Rbp": ("rppd", 0.5, 11), "Rbn": ("rppd", 0.5, 11),             # gate bias
+    "Rfp": ("rppd", 0.5, 11), "Rfn": ("rppd", 0.5, 11),
     "R1p": ("rppd", 1, 3.6), "R1n": ("rppd", 1, 3.6),               # test divider
     "R2p": ("rppd", 1, 33), "R2n": ("rppd", 1, 33),
-    "RLp": ("rppd", 8, 2.87), "RLn": ("rppd", 8, 2.87),             # loads to VR
-    "RSp": ("rsil", 0.5, 21), "RSn": ("rsil", 0.5, 21),
+    "Rtp": ("rppd", 0.5, 67.6), "Rtn": ("rppd", 0.5, 67.6),         # follower tap shift
+    "Ry": ("rppd", 0.5, 16.9),                                      # follower bias
+    "RLp": ("rppd", 8, 3.96), "RLn": ("rppd", 8, 3.96),             # loads to VR
+    "RSp": ("rsil", 0.5, 29), "RSn": ("rsil", 0.5, 29),
 }
 CC = 40                 # side of each coupling MIM
+CY = 20                 # side of the MIM on y
 
 # NETS
 # gate and strips from the left (source, drain, source, ...)
@@ -41,22 +52,29 @@ NETS = {
     "M2a": ("gp", "vss", "s2"), "M2b": ("gp", "vss", "s2"),
     "M3a": ("gn", "vss", "s3"), "M3b": ("gn", "vss", "s3"),
     "M4a": ("gn", "vss", "s4"), "M4b": ("gn", "vss", "s4"),
-    "M5a": ("gp", "s1", "outn"), "M5b": ("gp", "s1", "outn"),
-    "M6a": ("gn", "s2", "outp"), "M6b": ("gn", "s2", "outp"),
-    "M7a": ("gn", "s3", "outn"), "M7b": ("gn", "s3", "outn"),
-    "M8a": ("gp", "s4", "outp"), "M8b": ("gp", "s4", "outp"),
-    "Mr1": ("x", "vss", "sr"), "Mr2": ("x", "sr", "x"),
+    "M5a": ("hp", "s1", "outn"), "M5b": ("hp", "s1", "outn"),
+    "M6a": ("hn", "s2", "outp"), "M6b": ("hn", "s2", "outp"),
+    "M7a": ("hn", "s3", "outn"), "M7b": ("hn", "s3", "outn"),
+    "M8a": ("hp", "s4", "outp"), "M8b": ("hp", "s4", "outp"),
+    "Mr1": ("x", "vss", "sr"), "Mr2": ("y", "sr", "x"),
     "Mn0a": ("vbn", "vss", "pg"), "Mn0b": ("vbn", "vss", "pg"),
     "Mp0": ("pg", "vdd", "pg"), "Mpr": ("pg", "vdd", "x"),
+    "My": ("vbn", "vss", "y"), "Myr": ("vbn", "vss", "pr"),
+    "Myd": ("pr", "vdd", "pr"), "Myx": ("pr", "vdd", "x"),
     "Ml1a": ("pg", "vdd", "outp"), "Ml1b": ("pg", "vdd", "outp"),
     "Ml1c": ("pg", "vdd", "outp"), "Ml1d": ("pg", "vdd", "outp"),
     "Ml2a": ("pg", "vdd", "outn"), "Ml2b": ("pg", "vdd", "outn"),
     "Ml2c": ("pg", "vdd", "outn"), "Ml2d": ("pg", "vdd", "outn"),
-    "Msxp": ("testb", "x", "cp"), "Msxn": ("testb", "x", "cn"),
-    "Mstp": ("test", "tapp", "cp"), "Mstn": ("test", "tapn", "cn"),
-    "Msxpp": ("test", "x", "cp"), "Msxnp": ("test", "x", "cn"),
-    "Mstpp": ("testb", "tapp", "cp"), "Mstnp": ("testb", "tapn", "cn"),
+    "Mkp": ("vbn", "vss", "tkp"), "Mkn": ("vbn", "vss", "tkn"),
 }
+for p in "pn":
+    NETS.update({
+        "Msx" + p: ("testb", "x", "c" + p), "Mst" + p: ("test", "tap" + p, "c" + p),
+        "Msy" + p: ("testb", "y", "ch" + p), "Msf" + p: ("test", "taph" + p, "ch" + p),
+        "Msx" + p + "p": ("test", "x", "c" + p), "Mst" + p + "p": ("testb", "tap" + p, "c" + p),
+        "Msy" + p + "p": ("test", "y", "ch" + p), "Msf" + p + "p": ("testb", "taph" + p, "ch" + p),
+        "Mt" + p: ("test", "tk" + p, "taph" + p),
+    })
 
 # PLACEMENT
 # Quads in columns from the left, each triode under its follower. Both a and b halves of a branch
@@ -65,14 +83,14 @@ QUAD = ["D", "1a", "2a", "3a", "4a", "4b", "3b", "2b", "1b", "D"]
 TRIODE = {"1": "M1", "2": "M2", "3": "M3", "4": "M4"}
 FOLLOWER = {"1": "M5", "2": "M6", "3": "M7", "4": "M8"}
 QUAD_GAP = 1.0
-LOADS = ["Mpr", "Ml1a", "Ml2a", "Ml1b", "Ml2b", "Ml2c", "Ml1c", "Ml2d", "Ml1d", "Mp0"]  # both centroids at the middle
+LOADS = ["Myd", "Mpr", "Ml1a", "Ml2a", "Ml1b", "Ml2b", "Ml2c", "Ml1c", "Ml2d", "Ml1d", "Mp0", "Myx"]  # both centroids at the middle
 LOAD_GAP = 0.9
-REFERENCE = ["Mn0a", "Mr1", "Mr2", "Mn0b"]
+REFERENCE = ["Mkp", "Mn0a", "My", "Mr1", "Mr2", "Myr", "Mn0b", "Mkn"]
 REFERENCE_GAP = 1.2
 
 # TRACKS
 # Metal3 slots of each band, from the bottom up. The lower gate band has gp nearer the triode
-# row and the upper one gn nearer the followers, so both nets get the same stub lengths.
+# row and the upper one hn nearer the followers, so rfp and rfn see the same stub lengths.
 TRACK = 0.3
 PITCH = 0.8
 GATE_PITCH = 2.0        # gp and gn apart, to cut their coupling
@@ -80,17 +98,19 @@ SUPPLY = 1.0            # width of the Metal4 supply columns, about 1 mA each
 # A name after a colon marks a shield, so that each output and gate track has like neighbours.
 BAND_LOW = ["vss:low", "gn", "gp"]
 BAND_CHANNEL = ["s1", "s2", "s3", "s4", "vss:middle", "outn", "outp"]
-BAND_HIGH = ["gn", "gp", "vss:high"]
-BAND_LOAD = ["pg", "x", "vdd:shield", "outp", "outn"]
-BAND_GATES = ["pg", "x", "vbn"]
-BAND_REFERENCE = ["pg", "x", "sr"]
-# mode-switch cell above each capacitor
-BAND_SWITCH = ["tap", "c", "x"]
+BAND_HIGH = ["hn", "hp", "vss:high"]
+BAND_LOAD = ["y", "pr", "pg", "x", "vdd:shield", "outp", "outn"]
+BAND_GATES = ["pg", "pr", "x", "y", "vbn", "test", "testb"]
+BAND_REFERENCE = ["pg", "sr", "x", "y", "pr", "tk"]
+# mode-switch cell above each pair of capacitors
+BAND_SWITCH = ["x", "tap", "c", "taph", "ch", "y", "tk"]
+BAND_SWITCH_P = ["x", "tap", "c", "taph", "ch", "y"]
 
 L = {name: (num, dt) for name, num, dt in [
     ("Activ", 1, 0), ("GatPoly", 5, 0), ("Cont", 6, 0), ("NWell", 31, 0),
     ("Metal1", 8, 0), ("Via1", 19, 0), ("Metal2", 10, 0), ("Via2", 29, 0), ("Metal3", 30, 0),
-    ("Via3", 49, 0), ("Metal4", 50, 0), ("Via4", 66, 0), ("Metal5", 67, 0), ("TopMetal1", 126, 0)]}
+    ("Via3", 49, 0), ("Metal4", 50, 0), ("Via4", 66, 0), ("Metal5", 67, 0), ("TopVia1", 125, 0),
+    ("TopMetal1", 126, 0)]}
 TEXT = {"Metal1": (8, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25), "TopMetal1": (126, 25)}
 
 ly = pya.Layout()
@@ -215,6 +235,16 @@ def column(net, x, ends):
         TRACKS[b, net]["xs"].append(x)
 
 
+def riser(net, x, y0, ends, lower=1):
+    """A Metal4 column from a via stack at (x, y0) to the tracks of net in the bands named in ends."""
+    stack(x, y0, lower, 4)
+    ys = [TRACKS[b, net]["y"] for b in ends] + [y0]
+    stub("Metal4", x, min(ys) - 0.145, max(ys) + 0.145, net)
+    for b in ends:
+        via3(x, TRACKS[b, net]["y"])
+        TRACKS[b, net]["xs"].append(x)
+
+
 def draw_tracks():
     for (name, net), track in TRACKS.items():
         if track["xs"]:
@@ -324,36 +354,33 @@ for k, unit in enumerate(QUAD):
 
 tap_row("ptap1", -core_half, core_half, Y_PTAP_CORE, "vss")
 
-# gate columns at the ends: gp on the left, gn on the right, each fed from its own capacitor
-X_GATE_COLUMN = core_half + 1.0
-column("gp", -X_GATE_COLUMN, ["low", "high"])
-column("gn", X_GATE_COLUMN, ["low", "high"])
-# every track of a band as long as its partner's
+# gate tracks: the p nets enter from the left and the n nets from the right, each on a Metal5
+# tab from its own capacitor, and every track as long as its partner
+X_TAB = core_half + 1.0
 inner = max(abs(x) for x in col_x[1:-1])
-for net, side in (("gp", -1), ("gn", 1)):
-    TRACKS["low", net]["xs"] += [side * (X_GATE_COLUMN + 1.5), -side * inner]
+for band_name, net, side in (("low", "gp", -1), ("low", "gn", 1), ("high", "hp", -1), ("high", "hn", 1)):
+    TRACKS[band_name, net]["xs"] += [side * X_TAB, -side * inner]
 for net in BAND_CHANNEL:
     TRACKS["channel", net]["xs"] += [-inner - 0.51, inner + 0.51]
-X_VSS = (col_x[0] + col_x[1]) / 2              # vss columns, in the gaps next to the dummies
+X_VSS = (col_x[1] + col_x[2]) / 2               # vss columns, in the gaps between branches 1 and 2
+X_OUT = (col_x[0] + col_x[1]) / 2               # output columns, in the gaps next to the dummies
 
 # LOAD RESISTORS
 # the rsil pair lies along x, one above the other, shifted apart so that each end has a free way
 # up or down; the rppd pair stands above them, mirrored
-Y_VR = Y_HIGH_TOP + 2.0                         # far enough from gp to leave gn its match
+Y_VR = Y_HIGH_TOP + 2.0                         # far enough from hp to leave hn its match
 band("resistors", ["vr"], Y_VR)
-kind, w, l = RESISTORS["RSp"]
+kind, w_rs, l = RESISTORS["RSp"]
 Y_RS = Y_VR + 0.9
+Y_RSN = Y_RS + w_rs + 0.8
 RS_SHIFT = 1.5
 rsp = resistor("RSp", -l / 2 - RS_SHIFT, Y_RS, rotate=True)
-rsn = resistor("RSn", -l / 2 + RS_SHIFT, Y_RS + 1.3, rotate=True)
+rsn = resistor("RSn", -l / 2 + RS_SHIFT, Y_RSN, rotate=True)
 kind, w_rl, l_rl = RESISTORS["RLp"]
-Y_RL = Y_RS + 1.3 + 0.68 + 0.61 + 0.5
+Y_RL = Y_RSN + w_rs + 0.18 + 0.61 + 0.5           # past the rsil's implant and the rppd's contact
 x_rl = rsp[0].center().x - 0.3                   # RLp's left edge, over RSp's left end
 rlp = resistor("RLp", x_rl, Y_RL)
 rln = resistor("RLn", -x_rl - w_rl, Y_RL)
-Y_LOAD = Y_RL + l_rl + 0.43 + 1.0
-Y_LOAD_TOP = band("load", BAND_LOAD, Y_LOAD)
-
 # rlp and rln from the rsil ends up to the rppd
 for pad_rs, pad_rl in ((rsp[0], rlp[0]), (rsn[1], rln[0])):
     x = pad_rs.center().x
@@ -365,50 +392,105 @@ for pad in (rsp[1], rsn[0]):
     via1(pad.center().x, pad.center().y)
     land("resistors", "vr", pad.center().x, pad.center().y)
 TRACKS["resistors", "vr"]["xs"] += [x_rl, -x_rl]
-# outputs from the top of each rppd
-for pad, net, side in ((rlp[1], "outp", -1), (rln[1], "outn", 1)):
-    x = pad.center().x + side * (w_rl / 2 - 0.6)
-    via1(x, pad.center().y)
-    land("load", net, x, pad.center().y)
+Y_RL_TOP = rlp[1].center().y
+
+# Y CAPACITOR AND RY
+# The MIM on y fills the room that the coupling capacitors leave below the load band. Its plate
+# is vss, on the vss columns; the top plate comes out on TopMetal1 to a Metal5 island at x = 0.
+Y_CY = Y_RL_TOP + 1.8                            # bottom of the MIM
+cap_y = pcell("cmim", w="%gu" % CY, l="%gu" % CY)
+place(cap_y, pya.DTrans(pya.DVector(-CY / 2, Y_CY)))
+for side in (-1, 1):
+    stack(side * X_VSS, Y_CY + CY / 2, 4, 5, 2)
+Y_ISLAND = Y_CY + CY + 0.6 + 0.9
+box("TopMetal1", -1.0, Y_CY + CY - 1.0, 1.0, Y_ISLAND + 0.65)
+box("TopVia1", -0.21, Y_ISLAND - 0.21, 0.21, Y_ISLAND + 0.21)
+box("Metal5", -0.5, Y_ISLAND - 0.5, 0.5, Y_ISLAND + 1.4)
+Y_RY = Y_ISLAND + 2.3
+kind, w, l = RESISTORS["Ry"]
+ry = resistor("Ry", -l / 2, Y_RY, rotate=True)
+
+# COUPLING CAPACITORS
+# Cc beside the triode gates' band and Cf above it beside the followers' band, on each side.
+# Top plates on rfp and rfn, the Metal5 bottom plates are the gate nodes.
+X_CAP = core_half + 3.0                          # inner edge of each bottom plate
+X_PLATE = X_CAP + CC + 1.2                       # outer edge
+Y_CF = TRACKS["high", "hp"]["y"] - 2.0           # bottom of Cf's plate
+Y_CF_TOP = Y_CF + CC + 1.2
+Y_CC_TOP = Y_CF - 2.0                            # room for Rb between the plates
+Y_CC = Y_CC_TOP - CC - 1.2
+cap = pcell("cmim", w="%gu" % CC, l="%gu" % CC)
+for gate, follower, side, rf in (("gp", "hp", -1, "rfp"), ("gn", "hn", 1, "rfn")):
+    x0 = -X_PLATE + 0.6 if side < 0 else X_CAP + 0.6
+    for y0 in (Y_CC + 0.6, Y_CF + 0.6):
+        place(cap, pya.DTrans(pya.DVector(x0, y0)))
+    label("TopMetal1", rf, x0 + CC / 2, Y_CC + 0.6 + CC / 2)
+    # top plates joined across the gap, near the core
+    xb = side * (X_CAP + 3.0)
+    box("TopMetal1", xb, Y_CC_TOP - 3.0, xb + side * 6.0, Y_CF + 3.0)
+    for net, band_name in ((gate, "low"), (follower, "high")):
+        y = TRACKS[band_name, net]["y"]
+        box("Metal5", side * (X_CAP + 0.6), y - 0.5, side * X_TAB, y + 0.5)
+        stack(side * X_TAB, y, 3, 5)
 
 # PMOS LOADS
+# above the coupling capacitors, since the load band reaches past their inner edges
+Y_LOAD = max(Y_RY + 1.5, Y_CF_TOP + 1.5)
+Y_LOAD_TOP = band("load", BAND_LOAD, Y_LOAD)
 widths = [width_of(name) for name in LOADS]
 row_w = sum(widths) + LOAD_GAP * (len(LOADS) - 1)
+ref_widths = [width_of(name) for name in REFERENCE]
+ref_w = sum(ref_widths) + REFERENCE_GAP * (len(REFERENCE) - 1)
+row_half = max(row_w, ref_w) / 2 + 0.5
 Y_NTAP = Y_LOAD_TOP + 0.7
 Y_P = Y_NTAP + 1.0 + 0.7                         # PMOS actives, drain side
 Y_P_TOP = Y_P + SIZES["Ml1a"][1] / SIZES["Ml1a"][3]
-Y_GATES_TOP = band("gates", BAND_GATES + ["test", "testb"], Y_P_TOP + 1.2)
+Y_GATES_TOP = band("gates", BAND_GATES, Y_P_TOP + 1.2)
 x = -row_w / 2
 for name, width in zip(LOADS, widths):
     mos(name, x, Y_P_TOP, +1, "load", ("vdd", Y_NTAP + 0.5), "gates")
     x += width + LOAD_GAP
-load_half = row_w / 2 + 0.5
-X_COLUMN = load_half + 0.9                       # x and pg columns beside the load row
-X_VDD = X_COLUMN + 2.0
+X_COLUMN = row_half + 0.9                        # x, y, pr and pg columns beside the rows
+X_VDD = X_COLUMN + 2.8
 tap_row("ntap1", -X_VDD - 0.5, X_VDD + 0.5, Y_NTAP, "vdd", text=True)
 box("NWell", -X_VDD - 0.8, Y_NTAP - 0.3, X_VDD + 0.8, Y_P_TOP + 0.4)
 
-# outputs up from the channel through the middle of the follower row
-column("outp", (col_x[3] + col_x[4]) / 2, ["channel", "load"])
-column("outn", (col_x[5] + col_x[6]) / 2, ["channel", "load"])
+# outputs: up from the channel past the load resistors, which they take on the way
+for net, side, pad in (("outp", -1, rlp[1]), ("outn", 1, rln[1])):
+    column(net, side * X_OUT, ["channel", "load"])
+    stack(side * X_OUT, pad.center().y, 1, 4)
+
+# y from the island, Ry from x to y
+via4(0.0, Y_ISLAND + 0.9)
+stub("Metal4", 0.0, Y_ISLAND + 0.9 - 0.145, TRACKS["load", "y"]["y"] + 0.145, "y")
+via3(0.0, TRACKS["load", "y"]["y"])
+TRACKS["load", "y"]["xs"].append(0.0)
+for pad, net in ((ry[0], "x"), (ry[1], "y")):
+    via1(pad.center().x, pad.center().y)
+    land("load", net, pad.center().x, pad.center().y)
 
 # REFERENCE AND REPLICA
-widths = [width_of(name) for name in REFERENCE]
-row_w = sum(widths) + REFERENCE_GAP * (len(REFERENCE) - 1)
 Y_R = Y_GATES_TOP + 1.2                          # gate side
 Y_R_TOP = Y_R + max(SIZES[name][1] / SIZES[name][3] for name in REFERENCE)
-Y_REF_TOP = band("reference", BAND_REFERENCE, Y_R_TOP + 0.7)
+y_ref = Y_R_TOP + 0.7
+band("reference", BAND_REFERENCE, y_ref)
+tk = TRACKS.pop(("reference", "tk"))             # one slot: tkp on the left, tkn on the right
+for net in ("tkp", "tkn"):
+    TRACKS["reference", net] = {"y": tk["y"], "xs": []}
+Y_REF_TOP = tk["y"]
 Y_PTAP_TOP = Y_REF_TOP + 0.7
-x = -row_w / 2
-for name, width in zip(REFERENCE, widths):
+x = -ref_w / 2
+for name, width in zip(REFERENCE, ref_widths):
     mos(name, x, Y_R, -1, "reference", ("vss", Y_PTAP_TOP + 0.5), "gates")
     x += width + REFERENCE_GAP
-tap_row("ptap1", -load_half, load_half, Y_PTAP_TOP, "vss", text=True)
+tap_row("ptap1", -row_half, row_half, Y_PTAP_TOP, "vss", text=True)
 
 column("x", -X_COLUMN, ["load", "gates", "reference"])
+column("y", -X_COLUMN - 0.8, ["load", "gates", "reference"])
+column("pr", -X_COLUMN - 1.6, ["load", "gates", "reference"])
 column("pg", X_COLUMN, ["load", "gates", "reference"])
 
-# core ptap up to the top one, through the gaps next to the dummies, taking the shields
+# core ptap up to the top one, through the gaps between branches 1 and 2, taking the shields
 shields = [("low", "vss:low"), ("channel", "vss:middle"), ("high", "vss:high")]
 for side in (-1, 1):
     xv = side * X_VSS
@@ -419,100 +501,110 @@ for side in (-1, 1):
         via3(xv, TRACKS[band_name, net]["y"])
         TRACKS[band_name, net]["xs"].append(xv)
 
-# COUPLING CAPACITORS
-# top plate on rfp and rfn, the Metal5 bottom plate is the gate node; each beside its own end of
-# the core, fed into the lower gate track by a Metal5 tab
-X_CAP = X_VDD + 1.6                           # inner edge of each bottom plate
-cap = pcell("cmim", w="%gu" % CC, l="%gu" % CC)
-Y_CAP = -4.0                                    # bottom of the MIM
-for net, side, rf in (("gp", -1, "rfp"), ("gn", 1, "rfn")):
-    x0 = -X_CAP - CC - 0.6 if side < 0 else X_CAP + 0.6
-    place(cap, pya.DTrans(pya.DVector(x0, Y_CAP)))
-    label("TopMetal1", rf, x0 + CC / 2, Y_CAP + CC / 2)
-    y = TRACKS["low", net]["y"]
-    xt = side * (X_GATE_COLUMN + 1.5)
-    box("Metal5", side * (X_CAP + 0.6), y - 0.5, xt, y + 0.5)
-    stack(xt, y, 3, 5)
-Y_CAP_TOP = Y_CAP + CC + 0.6                     # top of the bottom plate
+
+# MODE SWITCHES, GATE BIAS AND TEST TAPS
+# One cell above each pair of capacitors, p side on the left. Its gate tracks are those of the
+# load row's gate band, carried out to both sides.
+X_SIDE = X_VDD + 1.5                             # inner end of each cell
 
 
-# MODE SWITCHES AND GATE BIAS
-# one cell above each capacitor, p side on the left; its gate tracks are those of the load
-# row's gate band, carried out to both sides
 def side_cell(side, p):
-    net = {"c": "c" + p, "tap": "tap" + p, "x": "x"}
+    net = {"c": "c" + p, "ch": "ch" + p, "tap": "tap" + p, "taph": "taph" + p, "tk": "tk" + p, "x": "x", "y": "y"}
     sw, swp = "sw" + p, "swp" + p
-    y_gate = TRACKS["gates", "test"]["y"]
+
+    def at(u):
+        return side * (X_SIDE + u)
+
     # NMOS row under the gate tracks, PMOS row above them
-    y_n = y_gate - 1.2                           # NMOS active top
-    y_n0 = y_n - 1.0
+    y_n = TRACKS["gates", "test"]["y"] - 1.2     # NMOS active top
+    y_n0 = y_n - 2.0
     y_band = y_n0 - 0.7 - (len(BAND_SWITCH) - 1) * PITCH
     band(sw, [net[k] for k in BAND_SWITCH], y_band)
     y_ptap = y_band - 0.7 - 1.0
     y_p = TRACKS["gates", "testb"]["y"] + 1.2    # PMOS active bottom
     y_p1 = y_p + 2.0
-    y_bandp = band(swp, [net[k] for k in reversed(BAND_SWITCH)], y_p1 + 0.7)
+    y_bandp = band(swp, [net[k] for k in reversed(BAND_SWITCH_P)], y_p1 + 0.7)
     y_ntap = y_bandp + 0.7
-    xs = [side * (X_CAP + 5.0), side * (X_CAP + 8.0)]
-    for name, x in zip(["Msx" + p, "Mst" + p], xs):
-        mos(name, x, y_n, +1, sw, None, "gates")
-    for name, x in zip(["Msx" + p + "p", "Mst" + p + "p"], xs):
-        mos(name, x + side * 1.2, y_p, -1, swp, None, "gates")
-    x1, x2 = min(xs) - 2.0, max(xs) + 3.0
+    for name, u in (("Msx", 2), ("Mst", 5), ("Msy", 11), ("Msf", 14), ("Mt", 17)):
+        mos(name + p, at(u), y_n, +1, sw, None, "gates")
+    for name, u in (("Msx", 2), ("Mst", 5), ("Msy", 11), ("Msf", 14)):
+        mos(name + p + "p", at(u + 1.2), y_p, -1, swp, None, "gates")
+    x1, x2 = sorted((at(0.5), at(23.5)))
     tap_row("ptap1", x1, x2, y_ptap, "vss")
     tap_row("ntap1", x1, x2, y_ntap, "vdd")
     box("NWell", x1 - 0.3, y_p - 0.5, x2 + 0.3, y_ntap + 1.3)
-    # joins between the two switch bands, outside the cell
-    outer = side * (X_CAP + 13.5)
-    for k, key in enumerate(["c", "tap"]):
-        column(net[key], outer + side * k * 0.8, [sw, swp])
-    if side < 0:
-        column("x", -X_COLUMN, [sw, swp])
-    else:
-        column("x", X_COLUMN + 0.8, ["reference", sw, swp])
+    # joins between the two switch bands
+    column(net["ch"], at(20.5), [sw, swp])
+    column(net["taph"], at(21.3), [sw, swp])
+    column(net["tk"], at(22.1), ["reference", sw])
+    column("x", -X_COLUMN if side < 0 else X_COLUMN + 0.8, ["reference", sw, swp])
+    column("y", -X_COLUMN - 0.8 if side < 0 else X_COLUMN + 1.6, ["reference", sw, swp])
 
-    # gate bias and divider, on two lines between the capacitor and the cell
+    # Rb in the gap between the plates and Rf above Cf, drawn alike: the hot end drops to its
+    # plate, the cold end sits past the plates' outer edge
     kind, w, l = RESISTORS["Rb" + p]
-    y1 = Y_CAP_TOP + 1.0
-    xb = side * (X_CAP + 1.0) if side > 0 else side * (X_CAP + 1.0) - l
-    rb = resistor("Rb" + p, xb, y1, rotate=True)
-    hot, cold = (rb[1], rb[0]) if side < 0 else (rb[0], rb[1])
-    xh, yh = hot.center().x, hot.center().y
-    stack(xh, yh, 1, 5)
-    box("Metal5", xh - 0.5, Y_CAP_TOP - 1.0, xh + 0.5, yh + 0.2)
-    via1(cold.center().x, cold.center().y)
-    land(sw, net["c"], cold.center().x, cold.center().y)
+    x_cold = X_PLATE + 1.5
+    for name, y_top in (("Rb" + p, Y_CC_TOP), ("Rf" + p, Y_CF_TOP)):
+        y1 = y_top + 1.0 - w / 2
+        xr = -x_cold + 0.35 if side < 0 else x_cold - 0.35 - l
+        pads = resistor(name, xr, y1, rotate=True)
+        hot, cold = (pads[1], pads[0]) if side < 0 else (pads[0], pads[1])
+        xh, yh = hot.center().x, hot.center().y
+        stack(xh, yh, 1, 5)
+        box("Metal5", xh - 0.5, y_top - 1.0, xh + 0.5, yh + 0.2)
+        if name.startswith("Rb"):
+            # cold end of Rb up the outer strip to both switch bands
+            xc, yc = cold.center().x, cold.center().y
+            stack(xc, yc, 1, 4)
+            box("Metal4", xc, yc - 0.15, side * (X_PLATE + 3.0), yc + 0.15)
+            riser(net["c"], side * (X_PLATE + 3.0), yc, [sw, swp], lower=4)
+        else:
+            via1(cold.center().x, cold.center().y)
+            land(sw, net["ch"], cold.center().x, cold.center().y)
+
+    # divider on two lines above Rf
     kind, w, l1 = RESISTORS["R1" + p]
-    x_r1 = side * (X_CAP + CC - 3.0) - (l1 if side > 0 else 0)
-    r1 = resistor("R1" + p, x_r1, y1, rotate=True)
-    far, near = (r1[0], r1[1]) if side < 0 else (r1[1], r1[0])
+    y1 = Y_CF_TOP + 1.0
+    x_r1 = side * (X_SIDE + 0.5) - (l1 if side < 0 else 0)
+    r1 = resistor("R1" + p, x_r1, y1 - w / 2, rotate=True)
+    far, near = (r1[1], r1[0]) if side < 0 else (r1[0], r1[1])
     label("Metal1", "t" + p, far.center().x, far.center().y)
     via1(near.center().x, near.center().y)
     land(sw, net["tap"], near.center().x, near.center().y)
     kind, w, l2 = RESISTORS["R2" + p]
     y2 = y1 + 2.0
-    x_r2 = side * (X_CAP + 3.0) - (l2 if side < 0 else 0)
-    r2 = resistor("R2" + p, x_r2, y2, rotate=True)
+    x_r2 = side * (X_SIDE + 0.5) - (l2 if side < 0 else 0)
+    r2 = resistor("R2" + p, x_r2, y2 - w / 2, rotate=True)
     far, near = (r2[0], r2[1]) if side < 0 else (r2[1], r2[0])
-    for pad, key in ((far, "tap"), (near, "x")):
-        via1(pad.center().x, pad.center().y)
-        land(sw, net[key], pad.center().x, pad.center().y)
+    via1(near.center().x, near.center().y)
+    land(sw, net["x"], near.center().x, near.center().y)
+    via1(far.center().x, far.center().y)
+    land(sw, net["tap"], far.center().x, far.center().y)
+
+    # Rt upright in the outer strip, its top under the divider and its bottom brought back up
+    kind, w, l = RESISTORS["Rt" + p]
+    x_rt = side * (X_PLATE + 5.0) - (w if side < 0 else 0)
+    rt = resistor("Rt" + p, x_rt, Y_CF_TOP - 1.5 - l)
+    bottom, top_pad = rt
+    via1(top_pad.center().x, top_pad.center().y)
+    land(sw, net["taph"], top_pad.center().x, top_pad.center().y)
+    riser(net["tap"], side * (X_PLATE + 6.5), bottom.center().y, [sw, swp])
+    box("Metal1", bottom.center().x, bottom.bottom, side * (X_PLATE + 6.5), bottom.top)
     return y_ptap, y_ntap, x1, x2
 
 
 cells = [side_cell(-1, "p"), side_cell(1, "n")]
 for name in ("test", "testb"):
-    TRACKS["gates", name]["xs"] += [-X_CAP - 1.0, X_CAP + 1.0]
     label("Metal3", name, 0.0, TRACKS["gates", name]["y"])
 
 # SUPPLIES
 # Metal5 rails above everything: vss, then vdd
 Y_VSS = Y_PTAP_TOP + 2.0
 Y_VDD = Y_VSS + 2.5
-x_rail = max(abs(c[3]) for c in cells) + 1.0
+x_rail = X_PLATE + 7.0
 box("Metal5", -x_rail, Y_VSS - 1.0, x_rail, Y_VSS + 1.0)
 box("Metal5", -x_rail, Y_VDD - 1.0, x_rail, Y_VDD + 1.0)
-for x in (-load_half + 1.0, 0.0, load_half - 1.0):
+for x in (-row_half + 1.0, 0.0, row_half - 1.0):
     stack(x, Y_PTAP_TOP + 0.5, 1, 4, 2)
     stub("Metal4", x, Y_PTAP_TOP + 0.5, Y_VSS, "vss", SUPPLY)
     stack(x, Y_VSS, 4, 5, 2)
@@ -525,6 +617,8 @@ for side in (-1, 1):
     stack(xv, Y_VDD, 4, 5, 2)
 for y_ptap, y_ntap, x1, x2 in cells:
     for y, net, x, rail in ((y_ptap, "vss", x1 + 0.6, Y_VSS), (y_ntap, "vdd", x2 - 0.6, Y_VDD)):
+        if x1 < 0:
+            x = x1 + x2 - x
         stack(x, y + 0.5, 1, 4)
         stub("Metal4", x, y + 0.5, rail, net)
         via4(x, rail)
