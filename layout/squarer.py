@@ -362,8 +362,8 @@ for band_name, net, side in (("low", "gp", -1), ("low", "gn", 1), ("high", "hp",
     TRACKS[band_name, net]["xs"] += [side * X_TAB, -side * inner]
 for net in BAND_CHANNEL:
     TRACKS["channel", net]["xs"] += [-inner - 0.51, inner + 0.51]
-X_VSS = (col_x[1] + col_x[2]) / 2               # vss columns, in the gaps between branches 1 and 2
-X_OUT = (col_x[0] + col_x[1]) / 2               # output columns, in the gaps next to the dummies
+X_VSS = -(col_x[1] + col_x[2]) / 2              # vss columns, in the gaps between branches 1 and 2
+X_OUT = -(col_x[0] + col_x[1]) / 2              # output columns, in the gaps next to the dummies
 
 # LOAD RESISTORS
 # the rsil pair lies along x, one above the other, shifted apart so that each end has a free way
@@ -458,6 +458,7 @@ box("NWell", -X_VDD - 0.8, Y_NTAP - 0.3, X_VDD + 0.8, Y_P_TOP + 0.4)
 # outputs: up from the channel past the load resistors, which they take on the way
 for net, side, pad in (("outp", -1, rlp[1]), ("outn", 1, rln[1])):
     column(net, side * X_OUT, ["channel", "load"])
+    box("Metal1", min(pad.left, side * X_OUT - 0.2), pad.bottom, max(pad.right, side * X_OUT + 0.2), pad.top)
     stack(side * X_OUT, pad.center().y, 1, 4)
 
 # y from the island, Ry from x to y
