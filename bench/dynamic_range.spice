@@ -5,14 +5,14 @@
 .include $ROOT/bench/include/fixture.inc
 .include $ROOT/bench/include/rf.inc
 
-.param fr=4e9 tsym=30n t0=16.25n tw=0 fs=0.25 over=0.29
+.param fr=4e9 tsym=30n t0=16.25n tw=0 fs=0.25 over=0.295
 
 * PINS: WSTART 0, WLEN 12, SLEN 12, MODE 00
 Xpins ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 wl0 wl1 wl2 wl3 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 m0 m1 vdd 0
 + pin_code wstart=0 wlen=12 slen=12 mode=0
 
 * BURSTS
-* symbol pairs (A, B): two zero pairs, then each amplitude on A and on B in turn. The last, 290 mV,
+* symbol pairs (A, B): two zero pairs, then each amplitude on A and on B in turn. The last, 295 mV,
 * holds at least full scale plus 75 mV at every corner, for the headroom margins.
 Venv env 0 pwl(0 0
 + {t0+4*tsym+tw} 0 {t0+4*tsym+tw+100p} 12.5m
@@ -67,7 +67,7 @@ set wr_vecnames
 wrdata dynamic_range.txt outap outan outbp outbn wa wb
 shell PYTHONPATH=$ROOT python3 -m measure square-law dynamic_range.txt --p outap outbp --n outan outbn --close $&ta $&ta2 $&ta3 $&ta4 $&ta5 $&ta6 --close $&tb $&tb2 $&tb3 $&tb4 $&tb5 $&tb6 --amplitude 0 25m 50m 100m 177m 250m --name square_law_error_pct
 shell PYTHONPATH=$ROOT python3 -m measure square-law dynamic_range.txt --p outap outbp --n outan outbn --close $&ta $&ta1 $&ta2 $&ta3 $&ta4 $&ta5 $&ta6 --close $&tb $&tb1 $&tb2 $&tb3 $&tb4 $&tb5 $&tb6 --amplitude 0 12.5m 25m 50m 100m 177m 250m --name square_law_error_12mv_pct
-shell PYTHONPATH=$ROOT python3 -m measure square-law dynamic_range.txt --p outap outbp --n outan outbn --close $&ta $&ta2 $&ta3 $&ta4 $&ta5 $&ta6 $&ta7 --close $&tb $&tb2 $&tb3 $&tb4 $&tb5 $&tb6 $&tb7 --amplitude 0 25m 50m 100m 177m 250m 290m --name square_law_error_over_pct
+shell PYTHONPATH=$ROOT python3 -m measure square-law dynamic_range.txt --p outap outbp --n outan outbn --close $&ta $&ta2 $&ta3 $&ta4 $&ta5 $&ta6 $&ta7 --close $&tb $&tb2 $&tb3 $&tb4 $&tb5 $&tb6 $&tb7 --amplitude 0 25m 50m 100m 177m 250m 295m --name square_law_error_over_pct
 shell PYTHONPATH=$ROOT python3 -m measure held dynamic_range.txt --p outap outbp --n outan outbn --close $&ta7 --close $&tb7 --zero $&ta6 --zero $&tb6 --name over_full_scale_mv
 .endc
 

@@ -26,29 +26,24 @@ XMsyn chn testb y vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XMsynp chn test y vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * TEST MODE: COLD ENDS TO THE DIVIDER TAPS
+* Both quads take the same tap, so in test mode the followers lose their 0.2 V shift and the quad
+* runs as with one gate node. A shifted tap for the followers settled through 46 kohm into the
+* 2.4 pF coupling capacitor, too slowly for the tester's steps, and a stiffer one would load TP.
 XMstp cp test tapp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMstpp cp testb tapp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMstn cn test tapn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMstnp cn testb tapn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMsfp chp test taphp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMsfpp chp testb taphp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMsfn chn test taphn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMsfnp chn testb taphn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsfp chp test tapp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsfpp chp testb tapp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsfn chn test tapn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsfnp chn testb tapn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * TEST DIVIDER
-* tap = X + 0.9 (TP - X), the RF path's A_in |H_in| at 4 GHz, so 177 mV DC reads as a 250 mV burst
+* tap = X + 0.9 (TP - X), the RF path's A_in |H_in| at 4 GHz
 XR1p tp tapp vss rppd w=1u l=3.6u
 XR2p tapp x vss rppd w=1u l=33u
 XR1n tn tapn vss rppd w=1u l=3.6u
 XR2n tapn x vss rppd w=1u l=33u
-* followers' taps: the triode taps less the same 0.2 V as Y (a quarter of its current through four
-* times its resistor), drawn only in test mode
-XRtp tapp taphp vss rppd w=0.5u l=67.6u
-XRtn tapn taphn vss rppd w=0.5u l=67.6u
-XMtp taphp test tkp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtn taphn test tkn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMkp tkp vbn vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMkn tkn vbn vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * TRIODE QUAD
 * W 12 um per device for offset, as two instances of two 3 um fingers; L 0.13 um for bandwidth

@@ -413,6 +413,84 @@ quarters rsil (8 um by 2.87 um and 0.5 um by 21 um: 340.2, 402.6 and 457.5 ohm),
 +2200 ppm/K. With the L 0.25 um quad in place, the half-and-half split had read 285.3, 312.5
 and 251.8 mV at tt, ss and ff, against 282.8, 336.7 and 235.7 mV with rppd alone.
 
+Follower gates below the triode gates
+-------------------------------------
+
+With both quads on one gate node the triode devices sat at Vds/Vdsat 0.62 (tt) to 0.66 (ss), near
+the knee. Three rows missed there together: square_law at ss (10.07%), offset_b at tt (75.3 mV)
+and margin_triode at every corner (-120 to -169 mV). The cross-coupled devices (XM2, XM4) leave
+triode when their gate falls while their follower lifts the drain, so the margin needs Vdsat - Vds
+of about twice the gate swing at zero input. A deeper triode at the same gate voltage costs
+current, and a smaller quad costs offset.
+
+We scanned the squarer in a scratch deck: the squarer and the Gm cell's schematic at 4 GHz with the
+Gm outputs held at VCMO (square-law error of the Gm output current over 25 to 250 mV, triode
+margin at the peaks of the 250 mV burst), and a DC mismatch run of 40 samples at tt (three sigma
+of the squarer and Gm cell together, scaled to the held output by the 4 GHz full scale). In the
+shifted variants the follower gates sat on their own coupling capacitors, at X less an ideal
+shift in the deck.
+
+=======================================  ==========  ==========  ==============  ===========
+Variant                                  Error, ss   Error, tt   Margin, ss      Offset, tt
+=======================================  ==========  ==========  ==============  ===========
+12/0.13 um quad, one gate node           10.4%       7.6%        -138 mV         72.4 mV
+triode 6 um a branch                     0.8%        0.9%        -158 mV         133.7 mV
+triode 9 um, followers 60 um             2.2%        2.1%        -151 mV         117.0 mV
+followers 80 um                          3.8%        5.1%        -146 mV         103.7 mV
+followers 0.15 V below                   7.5%        7.6%        -13 mV          42.9 mV
+followers 0.175 V below                  3.4%        4.1%        11 mV           45.7 mV
+followers 0.2 V below                    1.3%        1.0%        36 mV           50.3 mV
+followers 0.225 V below                  3.1%        1.6%        60 mV           56.7 mV
+followers 0.25 V below                   5.4%        3.6%        84 mV           64.9 mV
+followers 0.3 V below                    8.8%        6.3%        128 mV          86.2 mV
+=======================================  ==========  ==========  ==============  ===========
+
+Every smaller or wider variant on one gate node traded offset for linearity. A follower gate
+about 0.2 V below the triode gate gave all three at once. The triode then runs at a larger
+overdrive and a Vds of 23 to 44 mV (ss to ff), where its current hardly follows its threshold, and
+the error changes sign near 0.2 V, so the shift has room on both sides.
+
+Two ways of making the shift were tried:
+
+- A resistor and MIM from each triode gate to its follower gate, with an NMOS sink on the
+  follower side and a PMOS returning the current to the triode gate. The PMOS and NMOS currents
+  did not match over the corners, and their difference through Rb moved the triode gates by
+  -9 to +11 mV from X. The squarer's outputs then sat 34 mV above VR at ss, so this was
+  dropped.
+- Coupling capacitors of their own for the follower quad, biased through 6 kohm from a node Y,
+  which is X less a shift made in the replica (committed). The gates carry no DC current, so
+  both quads sit exactly at X and Y.
+
+In test mode the follower quad first took the triode taps less the same shift, from a quarter of
+Y's current through four times its resistor. test_inl at ss then read 6.08 mV against 6 mV,
+because that tap reached the follower gates through 46 kohm into their 2.4 pF coupling capacitor
+(about 110 ns), against four frames of 32.5 ns for each level. A stiffer shift would draw its
+current from TP, which the tester reads open and drives through 1 kohm. The follower quad now
+takes the triode taps themselves, so in test mode the quad runs as with one gate node.
+
+A first Y at 5 uA through 40 kohm read carry_previous_window 0.258 mV in the stream at tt; at
+20 uA through 10 kohm it read 0.255 mV, so Y's impedance does not set the carry. Both runs had
+the wider hold switch of the next paragraph, and with the 4 um switch back the stream read
+0.10 mV at ff and 0.08 mV at ss.
+
+With the followers at 40 um a branch, the band bench at ss read 1.91 dB against the 2 dB row.
+The deep triode leaves the followers' Cgs hardly bootstrapped, and the input node's 3 to 5 GHz
+droop rose from 0.28 to 0.52 dB (AC run of the input network at ss). Followers of 32 um a branch
+gave 1.78 dB (band, schematic, ss), at an offset of 64.9 mV in the DC run against about 52 mV
+with 40 um. The followers' own mismatch dominates the offset once the triode is deep, because its
+output conductance is high.
+
+The replica's follower drain sits 0.18 V above the outputs, so four replicas draw more than the
+core. With the loads at two full branches the outputs sat 12 to 20 mV above VR; one finger less
+on each side brings them to 3 to 24 mV (ff to ss, operating point of the scratch deck). RL went
+to rppd 8 um by 3.96 um and rsil 0.5 um by 29 um for full scale.
+
+We also tried a hold switch of twice the width, which halved memory_same_output at ss
+(-0.21 to -0.10 mV, stream, schematic pair). Its channel charge lifted the floating buffer gate
+by about 0.3 V in the window, though, so at the close the low output fell 300 mV at the sinks'
+60 mV/ns and was still settling 2.5 ns into the hold. hold_droop at ff read 11.4 mV, and the
+switch went back to 4 um.
+
 First reading after a reset in mid-stream
 -----------------------------------------
 
