@@ -105,7 +105,4 @@ XM24 x vbp vdd vdd sg13_lv_pmos w=34u l=1.67u ng=4 as=7.395p ad=4.93p ps=52.74u 
 XCn1 inn d1 cap_cmim w=7.3u l=7.3u
 XCn2 inp d2 cap_cmim w=7.3u l=7.3u
 
-* WIRING
-Xw1 outp vss cparasitic c=60f
-Xw2 outn vss cparasitic c=60f
 .ends gm_cell

@@ -666,6 +666,152 @@ carry_previous_window 2.56 mV. Full scale is 8% below the schematic's 301.9 mV,
 because the schematic leaves out the plates' wiring (31 to 39 fF to vss and
 18 fF between them in the table).
 
+Gm cell layout
+--------------
+
+layout/gm_cell.py draws the Gm cell from the kit's PCells (`make gds` writes
+build/gds/gm_cell.gds, and doc/gm_cell_layout.png is rendered from it by `make doc-layout`).
+The cell is 108.2 um by 162.5 um, 17,575 um^2 (gm_cell.area_um2 of `signoff run
+signoff/gm_cell.toml`). It has eight rows, from the top: the PMOS loads in two rows, XM20, the
+PMOS cascodes with XM24, the NMOS cascodes with the CMFB, the input pair and the tails in two
+rows. Each row has its gates on one side and its strip ends on the other. Every strip end and
+gate reaches Metal2 by one Via1 and drops straight to a Metal3 track in the channel beside its
+row, and a net with tracks in more than one place is joined by a Metal4 column. A channel holds
+the tracks of the row above it, a tap stripe (ntap on vdd in the n-well, ptap on vss below it)
+and the tracks of the row below it, so no wire of one row crosses a wire of the other. The vdd
+and vss columns run down the left edge and tie every stripe.
+
+Matching:
+
+- The 48 input devices lie in one row in the order ABBA twelve times, which is mirror-symmetric,
+  so both centroids fall at the row's middle. XM1's devices are turned over against XM2's (gates
+  above the row, strips below), so that each side's source, drain and gate tracks lie at the
+  same distances from the row. With all 48 facing the same way, the side with the farther
+  tracks had more on its drain and source (d1 76.3 fF against d2 90.6 fF, s1 98.5 fF against
+  s2 118.2 fF).
+- XM10 and XM11 are nine segments of five fingers each, ABABABABA above BABABABAB, and XM3 and
+  XM4 five segments of three fingers, ABABA above BABAB. The two tail rows take s1 and s2 as
+  their nearest track in turn. The two devices of a pair share their centroid along the rows.
+  Because 45 and 15 fingers cannot be split evenly between two rows, the centroids differ
+  across the rows by a ninth of the row pitch for the loads (1.9 um) and a fifth for the tails
+  (3.6 um). Every segment keeps the schematic's 10 um finger, and LVS merges them.
+- The cascodes XM6 and XM7, and XM8 and XM9, are side by side, as are XR1 and XR2 (beside the
+  tails, with XM5), the followers and their sinks. XR3 and XR4 lie straight along the CMFB part
+  of the cascode row, above its gates, with their avg ends next to XM18. XM18 and XM19 share one
+  n-well on et, with its tap between them.
+- XCn1 and XCn2 lie over the two ends of the input row, each beside the tracks of its own nets.
+
+Each CMFB follower (XM12 to XM14) sits in its own isolbox, 6.5 um by 14.1 um, with its ring on
+vdd and a ptap inside that is joined in Metal1 to the follower's source strip. `signoff extract
+signoff/gm_cell.toml gm_cell` gives each follower's bulk as its source (f1, f2 and fr), and LVS
+matches. No device is extracted for the well's junction to vdd (isolbox_well on the pending
+list). The kit's model of that junction (isolbox in diodes.lib) gives zero-bias coefficients of
+0.97 fF/um^2 and 0.44 fF/um, about 64 fF for a box of this size and about 52 fF at the 0.72 V it
+sees at tt. The block's bench (bench/gm_cell_gain.spice) adds that model on f1, f2 and fr.
+
+Output trim
+~~~~~~~~~~~
+
+With the extracted cell in the channel, the first cut read carry_previous_window -0.32 mV on A
+and B (`signoff sim signoff/channel.toml stream --corner tt`, 0.09 mV with the schematic cell).
+Scratch copies of that run, each with one change to the extracted netlist, gave:
+
+==========================================================  ==============
+Change                                                      Carry (mV)
+==========================================================  ==============
+none                                                        -0.32, -0.32
+schematic Gm cell without any wiring                        0.09, 0.08
+the kit's isolbox junctions added on f1, f2 and fr          -0.72, -0.71
+no wiring capacitance on u1 and u2                          -0.01, -0.02
+u1 to outn and u2 to outp (10.7 and 11.4 fF) moved to vss   0.08, 0.08
+u1 to u2 (16.7 fF) moved to vss                             -0.32, -0.31
+d1 to s1, d2 to s2 and s1 to s2 moved to vss                -0.29, -0.29
+no wiring capacitance on f1, f2 and fr                      -0.29, -0.29
+no wiring capacitance on x, avg, e1, et, cmp and cmn        -0.31, -0.31
+==========================================================  ==============
+
+So the carry came from the coupling between each PMOS cascode's drain (a Gm output) and its
+source (u1 or u2), which the schematic did not have. When the equaliser shorts the Gm outputs,
+that coupling kicks u1 and u2 apart, and they settle back through the cascodes into the opening
+pair. Fix: each output now runs beside the other side's u node, on a pair of Metal3 trim tracks
+at the least spacing between the PMOS cascodes' tracks and the tap stripe, outp beside u1 for
+48.6 um and outn beside u2 for 47.9 um. The lengths were trimmed on the extracted netlist until
+each output couples to both u nodes alike (outn 10.93 and 10.92 fF, outp 11.63 and 11.61 fF).
+The stream at tt then read carry_previous_window 0.11 and 0.10 mV.
+
+The junction under the followers still pulls the carry down, in the direction of the followers'
+lag traced before (see the carry from the window before, with the equaliser on the path): a
+scratch copy of the trimmed run with the kit's isolbox junctions on f1, f2 and fr read
+-0.28 and -0.27 mV.
+
+Results
+~~~~~~~
+
+Capacitance of the named nets in fF (`signoff extract signoff/gm_cell.toml gm_cell`, Magic,
+capacitance only):
+
+========  =====  ========  =====
+Net       fF     Net       fF
+========  =====  ========  =====
+outp      38.1   outn      36.9
+d1        80.9   d2        79.2
+s1        112.6  s2        113.0
+inp       31.1   inn       30.5
+u1        97.7   u2        96.1
+f1        13.5   f2        14.3
+avg       5.6    x         25.3
+========  =====  ========  =====
+
+Of this, d1 to s1 and d2 to s2 are 57.8 and 57.3 fF. The schematic carried 60 fF of estimated
+wiring on each output and none elsewhere. Those estimates are now deleted.
+
+The block's row transconductance is the differential charge into an ideal 1 pF a side over a
+30 ns window, per volt of a 10 mV differential input step, with the CMFB loop closed and the
+bias from circuit/bias.spice. Its limits, 180 to 220 uS, are the gain budget's 0.2 mS per 1 pF
+and 10%. `signoff run signoff/gm_cell.toml` passes DRC with no error and LVS with a match, and
+reads 214.6, 216.5 and 220.3 uS at tt, ss and ff, so the row misses at ff. The first version of
+the bench, on the schematic with its 60 fF estimates, read 210.2, 211.0 and 216.9 uS (window
+29.9 ns). The drawn cell loads its outputs less than the estimate did, so more of its current
+reaches the pair. Scratch copies of the extracted netlist with XR1 and XR2 at 9.3 um read
+210.0, 211.6 and 215.8 uS at tt, ss and ff. That is a change of the schematic and is not made
+here, so the row stays on the pending list.
+
+`signoff sim signoff/channel.toml stream --corner tt` with the trimmed cell gave (A and B, and
+the last run before, on the schematic Gm cell with its estimates):
+
+=========================  ==============  =======
+Figure (mV)                Extracted       Before
+=========================  ==============  =======
+full_scale                 291.4, 291.8    286.4
+memory_same_output         0.08, 0.08      0.08
+zero_after_full            0.09, 0.09
+carry_previous_window      0.11, 0.10      0.09
+zero_before_other_full     0.09, 0.06      0.03
+first_reading              -0.02, -0.01
+=========================  ==============  =======
+
+The run itself is void for the sign-off: bench/include/margins.inc reads the Gm devices' vds
+and vdsat by their schematic names (@n.xch.xgm.xm1a and the like), which the extracted netlist
+does not have, so ngspice stops with errors after the figures above are printed. bench/cmfb.spice
+reads the same names. Its log still gives phase margins of 71.4 and 60.6 degrees at tt and ff
+(75.7 and 65.2 with the schematic cell, both without wiring estimates), and a scratch copy at
+ff with the kit's isolbox junctions on f1, f2 and fr gave 57.8 degrees, against the row's 55.
+
+The extracted cell has 319 transistors, one a finger, against 70 instances in the schematic.
+A scratch stream run at tt took 10.4 minutes with the extracted cell against 6.1 minutes with
+the schematic one, the two run side by side.
+
+The first DRC run found 62 errors, all mended in the script:
+
+- the resistor pair lay over the isolboxes' rings, 1.4 um above the gate edge where the rings
+  reach 2.05 um. It now lies at 2.8 um;
+- PMOS segments 0.6 um apart left their pSD 0.24 um apart (pSD.b, 0.31 um). They are now 0.7 um
+  apart;
+- the follower and its tap stood 0.4 and 0.5 um inside the isolbox, 1.05 and 1.17 um from the
+  edge of its nBuLay (nmosi.b, 1.24 um). They now stand 0.6 um inside;
+- tracks with a single pin were shorter than Metal3's least area, so every track is now at
+  least 0.4 um long.
+
 Noise estimate
 --------------
 

@@ -4,7 +4,7 @@
 
 KLAYOUT     ?= klayout
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-DRAWN       := cap_pair
+DRAWN       := cap_pair gm_cell
 GDS_BUILD   := build/gds
 
 .PHONY: gds doc-layout FORCE
@@ -17,8 +17,10 @@ $(GDS_BUILD)/%.gds: layout/%.py FORCE
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r $<
 	test -s $@
 
-# the picture in the docs, rendered from the built GDS
-doc-layout: $(GDS_BUILD)/cap_pair.gds
-	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd gds=$< -rd png=doc/cap_pair_layout.png -rd size=640 -r layout/render.py
+# the pictures in the docs, rendered from the built GDS
+doc-layout: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: $(GDS_BUILD)/%.gds
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd gds=$< -rd png=$@ -rd size=640 -r layout/render.py
 
 FORCE:
