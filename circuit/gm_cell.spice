@@ -55,10 +55,10 @@ XM2w d2 inn s2 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.9p ad=1.45p ps=21.16u pd
 XM2x d2 inn s2 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u
 
 * DEGENERATION AND TAILS
-* rppd halves set Gm near 0.12 mS a side, so 1 mV held 30 ns gives about 6 mV on the pair. 9 um,
-* not 9.3 um, makes up for the drain capacitance that the wide PMOS cascodes add to the outputs.
-XR1 s1 mid vss rppd w=1u l=9u
-XR2 mid s2 vss rppd w=1u l=9u
+* rppd halves set Gm near 0.12 mS a side, so 1 mV held 30 ns gives about 6 mV on the pair. The
+* drawn outputs carry less capacitance than the first estimate, so 9.3 um holds the gain row at ff.
+XR1 s1 mid vss rppd w=1u l=9.3u
+XR2 mid s2 vss rppd w=1u l=9.3u
 * 600 um2 each for offset, with W/L high enough that Vdsat fits under the 0.18 V source level
 XM3 s1 vtn vss vss sg13_lv_nmos w=150u l=4u ng=15 as=23.2p ad=23.2p ps=164.64u pd=164.64u
 XM4 s2 vtn vss vss sg13_lv_nmos w=150u l=4u ng=15 as=23.2p ad=23.2p ps=164.64u pd=164.64u

@@ -237,7 +237,7 @@ rows = [
           for c in INPUT_PATTERN]),
     (+1, segments(TAILS, "ABABA", "nmos", TAIL, TAIL_SEGMENT, {"A": "vtn", "B": "vtn"},
                   lambda d, n: alternate("vss", d, n + 1))
-     + [resistor(9, "s1", "mid"), resistor(9, "s2", "mid"),
+     + [resistor(9.3, "s1", "mid"), resistor(9.3, "s2", "mid"),
         mos("nmos", 10, 0.13, 1, "x", ["vss", "mid"])]),
     (-1, segments(TAILS, "BABAB", "nmos", TAIL, TAIL_SEGMENT, {"A": "vtn", "B": "vtn"},
                   lambda d, n: alternate("vss", d, n + 1))),

@@ -1,22 +1,9 @@
 * HEADROOM MARGINS
 * Vds - Vdsat of the Gm input pair, cascodes and loads and the buffer sinks, and Vdsat - Vds of the
 * squarer's triode quad, least over the run after the first window opens.
-* Each is read from a probe transistor of the same size whose terminals copy the channel's nodes
-* through voltage-controlled sources. A drawn block's extracted netlist names its devices by finger
-* and may swap drain and source, so its own devices cannot be probed by name. The probes load nothing.
-.subckt margin_nprobe d g s w=1u l=0.13u ng=1
-Ed dc 0 d 0 1
-Eg gc 0 g 0 1
-Es sc 0 s 0 1
-XM dc gc sc 0 sg13_lv_nmos w={w} l={l} ng={ng}
-.ends margin_nprobe
-.subckt margin_pprobe d g s b w=1u l=0.13u ng=1
-Ed dc 0 d 0 1
-Eg gc 0 g 0 1
-Es sc 0 s 0 1
-Eb bc 0 b 0 1
-XM dc gc sc bc sg13_lv_pmos w={w} l={l} ng={ng}
-.ends margin_pprobe
+* Each is read from a probe transistor of the same size (probes.inc), because a drawn block's
+* extracted netlist names its devices by finger and may swap drain and source.
+.include $ROOT/bench/include/probes.inc
 
 * GM INPUT PAIR, CASCODES AND LOADS
 Xpin0 xch.gd1 xch.sqp xch.xgm.s1 margin_nprobe w=10u l=0.13u ng=2
