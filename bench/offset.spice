@@ -16,11 +16,13 @@ Rsn rfn 0 100
 set num_threads=1
 option method=gear
 save outap outan outbp outbn wa wb
-tran 50p 170n
+tran 50p 105n
 
-* SECOND READING OF EACH OUTPUT
-meas tran ta when v(wa)=0.6 fall=2
-meas tran tb when v(wb)=0.6 fall=2
+* FIRST READING OF EACH OUTPUT
+* The stream bench holds the first reading after power-up within 0.3 mV of the zero reading
+* (first_reading), so the run stops after B's first hold.
+meas tran ta when v(wa)=0.6 fall=1
+meas tran tb when v(wb)=0.6 fall=1
 set wr_singlescale
 set wr_vecnames
 wrdata offset.txt outap outan outbp outbn wa wb
