@@ -1171,17 +1171,114 @@ Operating point at ss
 With the squarer's quad at L 0.25 um, the wider Gm cascodes and their new gate replicas all in
 place, every channel bench at ss stopped before its first time step: gmin stepping, source
 stepping and ngspice's transient start all failed ("Transient op failed, timestep too small").
-Each change alone still converged. An operating point alone (`op`) reached the solution through
-the transient start, and it is an ordinary one: X at 0.68 V, VR 0.586 V, VCMO 0.686 V, the squarer
-outputs 9 mV below VR and the Gm outputs at 0.698 V. The same happened again once the old quad
-and the new load resistors were back in (X 0.681 V, VR 0.594 V, the squarer outputs 4 mV above
-VR).
+Each change alone still converged. Fourteen .nodeset values at their ss levels got the benches
+at ss going again, but every deck's operating point still came from the transient start, and at
+ff_cold_high and in sample 25 of the offset bench at ss there was none at all.
 
-Fix: bench/include/fixture.inc gives ngspice a starting point (.nodeset) on fourteen nodes of
-the channel at their ss values, which must follow the design when a bias moves. The droop and band benches then run at ss (hold_droop 1.57 mV,
-band_flatness 1.58 dB), and the values at tt and ff did not move. The power bench took the
-warnings of the failed gmin and source stepping for a failed run. It now voids a run only on a
-failed measure or a failed transient start, besides the missing files and ports it checked before.
+We looked for the cause with scratch decks that load the channel with the corner libraries and
+options as signoff does, with the sequencer replaced by sources at its operating-point outputs
+and no .nodeset. We found two causes, and neither lies in an analog loop of the channel.
+
+The first is that the held plates float. The operating point is solved before the sequencer's
+first output event, and until then the cosimulation's bridges give 0 on every output. Both pairs
+are therefore in hold at the operating point, although the sequencer keeps them in reset from
+power-up and its outputs switch about 0.5 ns in. In hold, the plates of pairs A and B and the
+buffer gates behind them connect only to switches that are off and to gates. Their level is set
+by junction and gate leakage and by the 1e12 ohm shunt (rshunt) on every node, all near or below
+1 pS at -40 C, and Newton's method cannot settle such a node. The evidence, from schematic runs
+at ss unless stated:
+
+- the bias alone, and the bias, squarer, Gm cell and dump pair together, converge by gmin
+  stepping;
+- with pairs A and B and the buffers added and the drivers replaced by sources, the operating
+  point fails as in the benches, and with 1 Gohm from each plate to VCMO it converges;
+- a DC sweep of VDD from 0 to 1.08 V in 2 mV steps, with IBIAS scaled with it and the plates
+  held, moves every analog node by under 3 mV a step past the first, so the channel has no
+  second solution and no fold on the way up;
+- with the plates floating, they sit at 0.26 V with a shunt of 1e12 ohm and at 0.54 V with
+  1e14 ohm, and the shunt alone decides the outcome: transient start at 1e12 ohm, no operating
+  point at all at 2e12, 3e12 and 1e13 ohm, source stepping at 5e11 ohm and gmin stepping at
+  1e11, 1e14, 1e15 and 1e16 ohm;
+- with RA and RB high, as the sequencer has them in reset, the operating point converges at
+  every corner, while the hold state that the benches see fails wherever leakage is small.
+
+==============  ======================  ===============
+Corner          Hold (as in the bench)  RA and RB high
+==============  ======================  ===============
+tt              transient start         source stepping
+ss              transient start         source stepping
+ff              source stepping         source stepping
+ss_cold_bcs     transient start         source stepping
+ff_hot_low_wcs  gmin stepping           source stepping
+ff_cold_high    none                    source stepping
+ss_hot          source stepping         source stepping
+==============  ======================  ===============
+
+The second is the linear solver's pivoting. With the plates held by sources, the outcome at ss
+still changed with the shunt, with gate-only loads on the equaliser's drive, and with the input
+order of one NAND gate in the drivers. Source stepping stalled at 49.17% of the supplies, where
+the finer sweep above passes without a jump, and gmin stepping stalled at diagonal conductances
+between 20 pS and 2 nS. With the plates fixed alone, three of the 30 offset samples at ss (5, 14
+and 20) still fell back to the transient start. ngspice's default relative pivot threshold
+(pivrel 0.001) lets Sparse 1.3 take a pivot a thousand times smaller than the largest entry of
+its column. With pivrel at 0.1, stepping converged at every shunt from 1e11 to 1e16 ohm, at the
+seven corners and in those three samples. KLU converged by gmin stepping at shunts from 1e11 to
+1e13 ohm and in the three samples.
+
+Fix: bench/include/fixture.inc starts the four plates of pairs A and B at 0.7 V with .ic, near
+VCMO, where the first reset cycle puts them, and sets pivrel to 0.1. An .ic without uic holds
+its nodes through a transient's operating point (not through a bare op), and every bench that
+includes the fixture runs a transient. The fourteen .nodeset values are gone, so nothing in the
+fixture follows a bias any more. 60 ns of the droop deck at ss took 33.7 s of CPU time with
+pivrel 0.1, 35.7 s with the default and 31.4 s with KLU, two runs at a time on a loaded machine.
+We kept Sparse, because KLU breaks .noise (tool notes).
+
+The runs below are schematic, with extracted pairs (`signoff sim`, one corner each). Before is
+the previous fixture with its .nodeset values, after is the new one.
+
+=================================  ===============  ===============  ===============
+Figure                             Corner           Before           After
+=================================  ===============  ===============  ===============
+full_scale_mv                      tt               286.45           286.44
+memory_same_output_mv              tt               0.079            0.080
+zero_after_full_mv                 tt               0.085            0.086
+carry_previous_window_mv           tt               0.086            0.088
+zero_before_other_full_mv          tt               0.034            0.047
+first_reading_mv                   tt               -0.013           0.043
+full_scale_mv                      ss               269.13           269.01
+memory_same_output_mv              ss               -0.430           -0.428
+zero_after_full_mv                 ss               -0.399           -0.396
+carry_previous_window_mv           ss               0.102            0.076
+zero_before_other_full_mv          ss               0.848            0.801
+first_reading_mv                   ss               -0.222           0.055
+droop_mv                           ff               0.253            0.264
+droop_mv                           ff_cold_high     no op. point     0.064
+offset_a_mv, offset_b_mv (3sigma)  tt, 30 samples   74.3, 75.3 (1)   74.0, 75.1
+offset_a_mv, offset_b_mv (3sigma)  ss, 30 samples   66.3, 67.2 (1)   64.3, 65.6
+=================================  ===============  ===============  ===============
+
+(1) From the CI run of 33d6999, with sample 25 lost at ss.
+
+At ff_cold_high, where the droop and stream benches had found no operating point (crossed
+corners), stream now reads a full scale of 326.2 mV, memory_same_output -0.012 mV,
+zero_after_full -0.014 mV, carry_previous_window 0.143 mV, zero_before_other_full -0.133 mV and
+first_reading 0.048 mV, all within their rows.
+
+Every one of these runs now reaches its operating point by gmin or source stepping, with no
+transient start: stream at tt, ss and ff_cold_high, droop at ff and ff_cold_high, and all 30
+offset samples at ss (5 by gmin stepping, 25 by source stepping) and at tt (7 and 23). Before,
+stream at ss took the transient start. offset_b at tt still misses its row, as on the pending
+list.
+The two pairs now agree more closely at ss (full scale 269.01 and 269.83 mV against 269.13 and
+271.49 mV, carry_previous_window 0.074 and 0.076 mV against 0.072 and 0.102 mV). The old start
+left the plates at 0.36 V at ss, from where the weak common-mode path of the reset (14 to 43
+kohm) takes tens of nanoseconds to bring them to VCMO. With the new start, the default solver,
+KLU and pivrel 0.1 gave the same figures within 0.03 mV, so the moves of first_reading, of the
+worse carry figure at ss and of droop at ff come from the start and not from the solver.
+
+The power bench took the warnings of the failed gmin and source stepping for a failed run. It
+voids a run only on a failed measure or a failed transient start, besides the missing files and
+ports it checked before.
 
 CPU time of CI
 --------------

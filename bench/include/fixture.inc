@@ -22,7 +22,10 @@ Cbp outbp 0 1p
 Cbn outbn 0 1p
 
 * OPERATING POINT
-* A starting point near the solution at ss, where gmin and source stepping alone do not reach it
-.nodeset v(xch.x)=0.681 v(xch.vr)=0.594 v(xch.vcmo)=0.686 v(xch.sqp)=0.598 v(xch.sqn)=0.598
-.nodeset v(xch.gp)=0.696 v(xch.gn)=0.696 v(xch.vbp)=0.634 v(xch.vcn)=0.689 v(xch.vcp)=0.49
-.nodeset v(xch.vtn)=0.293 v(xch.xsq.pg)=0.498 v(xch.xbias.vref)=0.595 v(xch.xbias.gvr)=0.146
+* The sequencer's bridges give 0 until its first output event, so the operating point finds both
+* pairs in hold, although the sequencer keeps them in reset from power-up. The plates then have
+* no DC path and stepping cannot settle them, so they start near VCMO, where the first reset
+* cycle puts them. A pivot threshold above ngspice's 0.001 keeps the stepping from stalling at
+* -40 C.
+.options pivrel=0.1
+.ic v(xch.xpa.tp)=0.7 v(xch.xpa.tn)=0.7 v(xch.xpb.tp)=0.7 v(xch.xpb.tn)=0.7
