@@ -413,6 +413,84 @@ quarters rsil (8 um by 2.87 um and 0.5 um by 21 um: 340.2, 402.6 and 457.5 ohm),
 +2200 ppm/K. With the L 0.25 um quad in place, the half-and-half split had read 285.3, 312.5
 and 251.8 mV at tt, ss and ff, against 282.8, 336.7 and 235.7 mV with rppd alone.
 
+Follower gates below the triode gates
+-------------------------------------
+
+With both quads on one gate node the triode devices sat at Vds/Vdsat 0.62 (tt) to 0.66 (ss), near
+the knee. Three rows missed there together: square_law at ss (10.07%), offset_b at tt (75.3 mV)
+and margin_triode at every corner (-120 to -169 mV). The cross-coupled devices (XM2, XM4) leave
+triode when their gate falls while their follower lifts the drain, so the margin needs Vdsat - Vds
+of about twice the gate swing at zero input. A deeper triode at the same gate voltage costs
+current, and a smaller quad costs offset.
+
+We scanned the squarer in a scratch deck: the squarer and the Gm cell's schematic at 4 GHz with the
+Gm outputs held at VCMO (square-law error of the Gm output current over 25 to 250 mV, triode
+margin at the peaks of the 250 mV burst), and a DC mismatch run of 40 samples at tt (three sigma
+of the squarer and Gm cell together, scaled to the held output by the 4 GHz full scale). In the
+shifted variants the follower gates sat on their own coupling capacitors, at X less an ideal
+shift in the deck.
+
+=======================================  ==========  ==========  ==============  ===========
+Variant                                  Error, ss   Error, tt   Margin, ss      Offset, tt
+=======================================  ==========  ==========  ==============  ===========
+12/0.13 um quad, one gate node           10.4%       7.6%        -138 mV         72.4 mV
+triode 6 um a branch                     0.8%        0.9%        -158 mV         133.7 mV
+triode 9 um, followers 60 um             2.2%        2.1%        -151 mV         117.0 mV
+followers 80 um                          3.8%        5.1%        -146 mV         103.7 mV
+followers 0.15 V below                   7.5%        7.6%        -13 mV          42.9 mV
+followers 0.175 V below                  3.4%        4.1%        11 mV           45.7 mV
+followers 0.2 V below                    1.3%        1.0%        36 mV           50.3 mV
+followers 0.225 V below                  3.1%        1.6%        60 mV           56.7 mV
+followers 0.25 V below                   5.4%        3.6%        84 mV           64.9 mV
+followers 0.3 V below                    8.8%        6.3%        128 mV          86.2 mV
+=======================================  ==========  ==========  ==============  ===========
+
+Every smaller or wider variant on one gate node traded offset for linearity. A follower gate
+about 0.2 V below the triode gate gave all three at once. The triode then runs at a larger
+overdrive and a Vds of 23 to 44 mV (ss to ff), where its current hardly follows its threshold, and
+the error changes sign near 0.2 V, so the shift has room on both sides.
+
+Two ways of making the shift were tried:
+
+- A resistor and MIM from each triode gate to its follower gate, with an NMOS sink on the
+  follower side and a PMOS returning the current to the triode gate. The PMOS and NMOS currents
+  did not match over the corners, and their difference through Rb moved the triode gates by
+  -9 to +11 mV from X. The squarer's outputs then sat 34 mV above VR at ss, so this was
+  dropped.
+- Coupling capacitors of their own for the follower quad, biased through 6 kohm from a node Y,
+  which is X less a shift made in the replica (committed). The gates carry no DC current, so
+  both quads sit exactly at X and Y.
+
+In test mode the follower quad first took the triode taps less the same shift, from a quarter of
+Y's current through four times its resistor. test_inl at ss then read 6.08 mV against 6 mV,
+because that tap reached the follower gates through 46 kohm into their 2.4 pF coupling capacitor
+(about 110 ns), against four frames of 32.5 ns for each level. A stiffer shift would draw its
+current from TP, which the tester reads open and drives through 1 kohm. The follower quad now
+takes the triode taps themselves, so in test mode the quad runs as with one gate node.
+
+A first Y at 5 uA through 40 kohm read carry_previous_window 0.258 mV in the stream at tt; at
+20 uA through 10 kohm it read 0.255 mV, so Y's impedance does not set the carry. Both runs had
+the wider hold switch of the next paragraph, and with the 4 um switch back the stream read
+0.10 mV at ff and 0.08 mV at ss.
+
+With the followers at 40 um a branch, the band bench at ss read 1.91 dB against the 2 dB row.
+The deep triode leaves the followers' Cgs hardly bootstrapped, and the input node's 3 to 5 GHz
+droop rose from 0.28 to 0.52 dB (AC run of the input network at ss). Followers of 32 um a branch
+gave 1.78 dB (band, schematic, ss), at an offset of 64.9 mV in the DC run against about 52 mV
+with 40 um. The followers' own mismatch dominates the offset once the triode is deep, because its
+output conductance is high.
+
+The replica's follower drain sits 0.18 V above the outputs, so four replicas draw more than the
+core. With the loads at two full branches the outputs sat 12 to 20 mV above VR; one finger less
+on each side brings them to 3 to 24 mV (ff to ss, operating point of the scratch deck). RL went
+to rppd 8 um by 3.96 um and rsil 0.5 um by 29 um for full scale.
+
+We also tried a hold switch of twice the width, which halved memory_same_output at ss
+(-0.21 to -0.10 mV, stream, schematic pair). Its channel charge lifted the floating buffer gate
+by about 0.3 V in the window, though, so at the close the low output fell 300 mV at the sinks'
+60 mV/ns and was still settling 2.5 ns into the hold. hold_droop at ff read 11.4 mV, and the
+switch went back to 4 um.
+
 First reading after a reset in mid-stream
 -----------------------------------------
 
@@ -665,6 +743,152 @@ memory_same_output -0.01, zero_after_full 0.09, first_reading -0.07 and
 carry_previous_window 2.56 mV. Full scale is 8% below the schematic's 301.9 mV,
 because the schematic leaves out the plates' wiring (31 to 39 fF to vss and
 18 fF between them in the table).
+
+Gm cell layout
+--------------
+
+layout/gm_cell.py draws the Gm cell from the kit's PCells (`make gds` writes
+build/gds/gm_cell.gds, and doc/gm_cell_layout.png is rendered from it by `make doc-layout`).
+The cell is 108.2 um by 162.5 um, 17,575 um^2 (gm_cell.area_um2 of `signoff run
+signoff/gm_cell.toml`). It has eight rows, from the top: the PMOS loads in two rows, XM20, the
+PMOS cascodes with XM24, the NMOS cascodes with the CMFB, the input pair and the tails in two
+rows. Each row has its gates on one side and its strip ends on the other. Every strip end and
+gate reaches Metal2 by one Via1 and drops straight to a Metal3 track in the channel beside its
+row, and a net with tracks in more than one place is joined by a Metal4 column. A channel holds
+the tracks of the row above it, a tap stripe (ntap on vdd in the n-well, ptap on vss below it)
+and the tracks of the row below it, so no wire of one row crosses a wire of the other. The vdd
+and vss columns run down the left edge and tie every stripe.
+
+Matching:
+
+- The 48 input devices lie in one row in the order ABBA twelve times, which is mirror-symmetric,
+  so both centroids fall at the row's middle. XM1's devices are turned over against XM2's (gates
+  above the row, strips below), so that each side's source, drain and gate tracks lie at the
+  same distances from the row. With all 48 facing the same way, the side with the farther
+  tracks had more on its drain and source (d1 76.3 fF against d2 90.6 fF, s1 98.5 fF against
+  s2 118.2 fF).
+- XM10 and XM11 are nine segments of five fingers each, ABABABABA above BABABABAB, and XM3 and
+  XM4 five segments of three fingers, ABABA above BABAB. The two tail rows take s1 and s2 as
+  their nearest track in turn. The two devices of a pair share their centroid along the rows.
+  Because 45 and 15 fingers cannot be split evenly between two rows, the centroids differ
+  across the rows by a ninth of the row pitch for the loads (1.9 um) and a fifth for the tails
+  (3.6 um). Every segment keeps the schematic's 10 um finger, and LVS merges them.
+- The cascodes XM6 and XM7, and XM8 and XM9, are side by side, as are XR1 and XR2 (beside the
+  tails, with XM5), the followers and their sinks. XR3 and XR4 lie straight along the CMFB part
+  of the cascode row, above its gates, with their avg ends next to XM18. XM18 and XM19 share one
+  n-well on et, with its tap between them.
+- XCn1 and XCn2 lie over the two ends of the input row, each beside the tracks of its own nets.
+
+Each CMFB follower (XM12 to XM14) sits in its own isolbox, 6.5 um by 14.1 um, with its ring on
+vdd and a ptap inside that is joined in Metal1 to the follower's source strip. `signoff extract
+signoff/gm_cell.toml gm_cell` gives each follower's bulk as its source (f1, f2 and fr), and LVS
+matches. No device is extracted for the well's junction to vdd (isolbox_well on the pending
+list). The kit's model of that junction (isolbox in diodes.lib) gives zero-bias coefficients of
+0.97 fF/um^2 and 0.44 fF/um, about 64 fF for a box of this size and about 52 fF at the 0.72 V it
+sees at tt. The block's bench (bench/gm_cell_gain.spice) adds that model on f1, f2 and fr.
+
+Output trim
+~~~~~~~~~~~
+
+With the extracted cell in the channel, the first cut read carry_previous_window -0.32 mV on A
+and B (`signoff sim signoff/channel.toml stream --corner tt`, 0.09 mV with the schematic cell).
+Scratch copies of that run, each with one change to the extracted netlist, gave:
+
+==========================================================  ==============
+Change                                                      Carry (mV)
+==========================================================  ==============
+none                                                        -0.32, -0.32
+schematic Gm cell without any wiring                        0.09, 0.08
+the kit's isolbox junctions added on f1, f2 and fr          -0.72, -0.71
+no wiring capacitance on u1 and u2                          -0.01, -0.02
+u1 to outn and u2 to outp (10.7 and 11.4 fF) moved to vss   0.08, 0.08
+u1 to u2 (16.7 fF) moved to vss                             -0.32, -0.31
+d1 to s1, d2 to s2 and s1 to s2 moved to vss                -0.29, -0.29
+no wiring capacitance on f1, f2 and fr                      -0.29, -0.29
+no wiring capacitance on x, avg, e1, et, cmp and cmn        -0.31, -0.31
+==========================================================  ==============
+
+So the carry came from the coupling between each PMOS cascode's drain (a Gm output) and its
+source (u1 or u2), which the schematic did not have. When the equaliser shorts the Gm outputs,
+that coupling kicks u1 and u2 apart, and they settle back through the cascodes into the opening
+pair. Fix: each output now runs beside the other side's u node, on a pair of Metal3 trim tracks
+at the least spacing between the PMOS cascodes' tracks and the tap stripe, outp beside u1 for
+48.6 um and outn beside u2 for 47.9 um. The lengths were trimmed on the extracted netlist until
+each output couples to both u nodes alike (outn 10.93 and 10.92 fF, outp 11.63 and 11.61 fF).
+The stream at tt then read carry_previous_window 0.11 and 0.10 mV.
+
+The junction under the followers still pulls the carry down, in the direction of the followers'
+lag traced before (see the carry from the window before, with the equaliser on the path): a
+scratch copy of the trimmed run with the kit's isolbox junctions on f1, f2 and fr read
+-0.28 and -0.27 mV.
+
+Results
+~~~~~~~
+
+Capacitance of the named nets in fF (`signoff extract signoff/gm_cell.toml gm_cell`, Magic,
+capacitance only):
+
+========  =====  ========  =====
+Net       fF     Net       fF
+========  =====  ========  =====
+outp      38.1   outn      36.9
+d1        80.9   d2        79.2
+s1        112.6  s2        113.0
+inp       31.1   inn       30.5
+u1        97.7   u2        96.1
+f1        13.5   f2        14.3
+avg       5.6    x         25.3
+========  =====  ========  =====
+
+Of this, d1 to s1 and d2 to s2 are 57.8 and 57.3 fF. The schematic carried 60 fF of estimated
+wiring on each output and none elsewhere. Those estimates are now deleted.
+
+The block's row transconductance is the differential charge into an ideal 1 pF a side over a
+30 ns window, per volt of a 10 mV differential input step, with the CMFB loop closed and the
+bias from circuit/bias.spice. Its limits, 180 to 220 uS, are the gain budget's 0.2 mS per 1 pF
+and 10%. `signoff run signoff/gm_cell.toml` passes DRC with no error and LVS with a match, and
+reads 214.6, 216.5 and 220.3 uS at tt, ss and ff, so the row misses at ff. The first version of
+the bench, on the schematic with its 60 fF estimates, read 210.2, 211.0 and 216.9 uS (window
+29.9 ns). The drawn cell loads its outputs less than the estimate did, so more of its current
+reaches the pair. Scratch copies of the extracted netlist with XR1 and XR2 at 9.3 um read
+210.0, 211.6 and 215.8 uS at tt, ss and ff. That is a change of the schematic and is not made
+here, so the row stays on the pending list.
+
+`signoff sim signoff/channel.toml stream --corner tt` with the trimmed cell gave (A and B, and
+the last run before, on the schematic Gm cell with its estimates):
+
+=========================  ==============  =======
+Figure (mV)                Extracted       Before
+=========================  ==============  =======
+full_scale                 291.4, 291.8    286.4
+memory_same_output         0.08, 0.08      0.08
+zero_after_full            0.09, 0.09
+carry_previous_window      0.11, 0.10      0.09
+zero_before_other_full     0.09, 0.06      0.03
+first_reading              -0.02, -0.01
+=========================  ==============  =======
+
+The run itself is void for the sign-off: bench/include/margins.inc reads the Gm devices' vds
+and vdsat by their schematic names (@n.xch.xgm.xm1a and the like), which the extracted netlist
+does not have, so ngspice stops with errors after the figures above are printed. bench/cmfb.spice
+reads the same names. Its log still gives phase margins of 71.4 and 60.6 degrees at tt and ff
+(75.7 and 65.2 with the schematic cell, both without wiring estimates), and a scratch copy at
+ff with the kit's isolbox junctions on f1, f2 and fr gave 57.8 degrees, against the row's 55.
+
+The extracted cell has 319 transistors, one a finger, against 70 instances in the schematic.
+A scratch stream run at tt took 10.4 minutes with the extracted cell against 6.1 minutes with
+the schematic one, the two run side by side.
+
+The first DRC run found 62 errors, all mended in the script:
+
+- the resistor pair lay over the isolboxes' rings, 1.4 um above the gate edge where the rings
+  reach 2.05 um. It now lies at 2.8 um;
+- PMOS segments 0.6 um apart left their pSD 0.24 um apart (pSD.b, 0.31 um). They are now 0.7 um
+  apart;
+- the follower and its tap stood 0.4 and 0.5 um inside the isolbox, 1.05 and 1.17 um from the
+  edge of its nBuLay (nmosi.b, 1.24 um). They now stand 0.6 um inside;
+- tracks with a single pin were shorter than Metal3's least area, so every track is now at
+  least 0.4 um long.
 
 Noise estimate
 --------------
@@ -1171,17 +1395,114 @@ Operating point at ss
 With the squarer's quad at L 0.25 um, the wider Gm cascodes and their new gate replicas all in
 place, every channel bench at ss stopped before its first time step: gmin stepping, source
 stepping and ngspice's transient start all failed ("Transient op failed, timestep too small").
-Each change alone still converged. An operating point alone (`op`) reached the solution through
-the transient start, and it is an ordinary one: X at 0.68 V, VR 0.586 V, VCMO 0.686 V, the squarer
-outputs 9 mV below VR and the Gm outputs at 0.698 V. The same happened again once the old quad
-and the new load resistors were back in (X 0.681 V, VR 0.594 V, the squarer outputs 4 mV above
-VR).
+Each change alone still converged. Fourteen .nodeset values at their ss levels got the benches
+at ss going again, but every deck's operating point still came from the transient start, and at
+ff_cold_high and in sample 25 of the offset bench at ss there was none at all.
 
-Fix: bench/include/fixture.inc gives ngspice a starting point (.nodeset) on fourteen nodes of
-the channel at their ss values, which must follow the design when a bias moves. The droop and band benches then run at ss (hold_droop 1.57 mV,
-band_flatness 1.58 dB), and the values at tt and ff did not move. The power bench took the
-warnings of the failed gmin and source stepping for a failed run. It now voids a run only on a
-failed measure or a failed transient start, besides the missing files and ports it checked before.
+We looked for the cause with scratch decks that load the channel with the corner libraries and
+options as signoff does, with the sequencer replaced by sources at its operating-point outputs
+and no .nodeset. We found two causes, and neither lies in an analog loop of the channel.
+
+The first is that the held plates float. The operating point is solved before the sequencer's
+first output event, and until then the cosimulation's bridges give 0 on every output. Both pairs
+are therefore in hold at the operating point, although the sequencer keeps them in reset from
+power-up and its outputs switch about 0.5 ns in. In hold, the plates of pairs A and B and the
+buffer gates behind them connect only to switches that are off and to gates. Their level is set
+by junction and gate leakage and by the 1e12 ohm shunt (rshunt) on every node, all near or below
+1 pS at -40 C, and Newton's method cannot settle such a node. The evidence, from schematic runs
+at ss unless stated:
+
+- the bias alone, and the bias, squarer, Gm cell and dump pair together, converge by gmin
+  stepping;
+- with pairs A and B and the buffers added and the drivers replaced by sources, the operating
+  point fails as in the benches, and with 1 Gohm from each plate to VCMO it converges;
+- a DC sweep of VDD from 0 to 1.08 V in 2 mV steps, with IBIAS scaled with it and the plates
+  held, moves every analog node by under 3 mV a step past the first, so the channel has no
+  second solution and no fold on the way up;
+- with the plates floating, they sit at 0.26 V with a shunt of 1e12 ohm and at 0.54 V with
+  1e14 ohm, and the shunt alone decides the outcome: transient start at 1e12 ohm, no operating
+  point at all at 2e12, 3e12 and 1e13 ohm, source stepping at 5e11 ohm and gmin stepping at
+  1e11, 1e14, 1e15 and 1e16 ohm;
+- with RA and RB high, as the sequencer has them in reset, the operating point converges at
+  every corner, while the hold state that the benches see fails wherever leakage is small.
+
+==============  ======================  ===============
+Corner          Hold (as in the bench)  RA and RB high
+==============  ======================  ===============
+tt              transient start         source stepping
+ss              transient start         source stepping
+ff              source stepping         source stepping
+ss_cold_bcs     transient start         source stepping
+ff_hot_low_wcs  gmin stepping           source stepping
+ff_cold_high    none                    source stepping
+ss_hot          source stepping         source stepping
+==============  ======================  ===============
+
+The second is the linear solver's pivoting. With the plates held by sources, the outcome at ss
+still changed with the shunt, with gate-only loads on the equaliser's drive, and with the input
+order of one NAND gate in the drivers. Source stepping stalled at 49.17% of the supplies, where
+the finer sweep above passes without a jump, and gmin stepping stalled at diagonal conductances
+between 20 pS and 2 nS. With the plates fixed alone, three of the 30 offset samples at ss (5, 14
+and 20) still fell back to the transient start. ngspice's default relative pivot threshold
+(pivrel 0.001) lets Sparse 1.3 take a pivot a thousand times smaller than the largest entry of
+its column. With pivrel at 0.1, stepping converged at every shunt from 1e11 to 1e16 ohm, at the
+seven corners and in those three samples. KLU converged by gmin stepping at shunts from 1e11 to
+1e13 ohm and in the three samples.
+
+Fix: bench/include/fixture.inc starts the four plates of pairs A and B at 0.7 V with .ic, near
+VCMO, where the first reset cycle puts them, and sets pivrel to 0.1. An .ic without uic holds
+its nodes through a transient's operating point (not through a bare op), and every bench that
+includes the fixture runs a transient. The fourteen .nodeset values are gone, so nothing in the
+fixture follows a bias any more. 60 ns of the droop deck at ss took 33.7 s of CPU time with
+pivrel 0.1, 35.7 s with the default and 31.4 s with KLU, two runs at a time on a loaded machine.
+We kept Sparse, because KLU breaks .noise (tool notes).
+
+The runs below are schematic, with extracted pairs (`signoff sim`, one corner each). Before is
+the previous fixture with its .nodeset values, after is the new one.
+
+=================================  ===============  ===============  ===============
+Figure                             Corner           Before           After
+=================================  ===============  ===============  ===============
+full_scale_mv                      tt               286.45           286.44
+memory_same_output_mv              tt               0.079            0.080
+zero_after_full_mv                 tt               0.085            0.086
+carry_previous_window_mv           tt               0.086            0.088
+zero_before_other_full_mv          tt               0.034            0.047
+first_reading_mv                   tt               -0.013           0.043
+full_scale_mv                      ss               269.13           269.01
+memory_same_output_mv              ss               -0.430           -0.428
+zero_after_full_mv                 ss               -0.399           -0.396
+carry_previous_window_mv           ss               0.102            0.076
+zero_before_other_full_mv          ss               0.848            0.801
+first_reading_mv                   ss               -0.222           0.055
+droop_mv                           ff               0.253            0.264
+droop_mv                           ff_cold_high     no op. point     0.064
+offset_a_mv, offset_b_mv (3sigma)  tt, 30 samples   74.3, 75.3 (1)   74.0, 75.1
+offset_a_mv, offset_b_mv (3sigma)  ss, 30 samples   66.3, 67.2 (1)   64.3, 65.6
+=================================  ===============  ===============  ===============
+
+(1) From the CI run of 33d6999, with sample 25 lost at ss.
+
+At ff_cold_high, where the droop and stream benches had found no operating point (crossed
+corners), stream now reads a full scale of 326.2 mV, memory_same_output -0.012 mV,
+zero_after_full -0.014 mV, carry_previous_window 0.143 mV, zero_before_other_full -0.133 mV and
+first_reading 0.048 mV, all within their rows.
+
+Every one of these runs now reaches its operating point by gmin or source stepping, with no
+transient start: stream at tt, ss and ff_cold_high, droop at ff and ff_cold_high, and all 30
+offset samples at ss (5 by gmin stepping, 25 by source stepping) and at tt (7 and 23). Before,
+stream at ss took the transient start. offset_b at tt still misses its row, as on the pending
+list.
+The two pairs now agree more closely at ss (full scale 269.01 and 269.83 mV against 269.13 and
+271.49 mV, carry_previous_window 0.074 and 0.076 mV against 0.072 and 0.102 mV). The old start
+left the plates at 0.36 V at ss, from where the weak common-mode path of the reset (14 to 43
+kohm) takes tens of nanoseconds to bring them to VCMO. With the new start, the default solver,
+KLU and pivrel 0.1 gave the same figures within 0.03 mV, so the moves of first_reading, of the
+worse carry figure at ss and of droop at ff come from the start and not from the solver.
+
+The power bench took the warnings of the failed gmin and source stepping for a failed run. It
+voids a run only on a failed measure or a failed transient start, besides the missing files and
+ports it checked before.
 
 CPU time of CI
 --------------

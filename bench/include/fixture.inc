@@ -22,8 +22,10 @@ Cbp outbp 0 1p
 Cbn outbn 0 1p
 
 * OPERATING POINT
-* The sequencer's bridges give 0 until its first output event, about 0.3 ns in, so the operating
-* point finds both pairs in hold, although the sequencer keeps them in reset from power-up. Their
-* plates then have no DC path, and neither gmin nor source stepping can settle them. They start
-* near VCMO, where the first reset cycle puts them.
+* The sequencer's bridges give 0 until its first output event, so the operating point finds both
+* pairs in hold, although the sequencer keeps them in reset from power-up. The plates then have
+* no DC path and stepping cannot settle them, so they start near VCMO, where the first reset
+* cycle puts them. A pivot threshold above ngspice's 0.001 keeps the stepping from stalling at
+* -40 C.
+.options pivrel=0.1
 .ic v(xch.xpa.tp)=0.7 v(xch.xpa.tn)=0.7 v(xch.xpb.tp)=0.7 v(xch.xpb.tn)=0.7
