@@ -21,7 +21,6 @@ SIZES = {
     "Ml1c": ("pmos", 40, 0.5, 4), "Ml1d": ("pmos", 30, 0.5, 3),
     "Ml2a": ("pmos", 40, 0.5, 4), "Ml2b": ("pmos", 40, 0.5, 4),
     "Ml2c": ("pmos", 40, 0.5, 4), "Ml2d": ("pmos", 30, 0.5, 3),
-    "Mkp": ("nmos", 10, 2, 1), "Mkn": ("nmos", 10, 2, 1),           # test-tap sinks
 }
 for p in "pn":
     SIZES.update({                                                  # mode switches
@@ -29,7 +28,6 @@ for p in "pn":
         "Msy" + p: ("nmos", 1, 0.13, 1), "Msf" + p: ("nmos", 1, 0.13, 1),
         "Msx" + p + "p": ("pmos", 2, 0.13, 1), "Mst" + p + "p": ("pmos", 2, 0.13, 1),
         "Msy" + p + "p": ("pmos", 2, 0.13, 1), "Msf" + p + "p": ("pmos", 2, 0.13, 1),
-        "Mt" + p: ("nmos", 2, 0.13, 1),
     })
 # name: kind, w, l
 RESISTORS = {
@@ -37,7 +35,6 @@ RESISTORS = {
     "Rfp": ("rppd", 0.5, 11), "Rfn": ("rppd", 0.5, 11),
     "R1p": ("rppd", 1, 3.6), "R1n": ("rppd", 1, 3.6),               # test divider
     "R2p": ("rppd", 1, 33), "R2n": ("rppd", 1, 33),
-    "Rtp": ("rppd", 0.5, 67.6), "Rtn": ("rppd", 0.5, 67.6),         # follower tap shift
     "Ry": ("rppd", 0.5, 16.9),                                      # follower bias
     "RLp": ("rppd", 8, 3.96), "RLn": ("rppd", 8, 3.96),             # loads to VR
     "RSp": ("rsil", 0.5, 29), "RSn": ("rsil", 0.5, 29),
@@ -65,15 +62,13 @@ NETS = {
     "Ml1c": ("pg", "vdd", "outp"), "Ml1d": ("pg", "vdd", "outp"),
     "Ml2a": ("pg", "vdd", "outn"), "Ml2b": ("pg", "vdd", "outn"),
     "Ml2c": ("pg", "vdd", "outn"), "Ml2d": ("pg", "vdd", "outn"),
-    "Mkp": ("vbn", "vss", "tkp"), "Mkn": ("vbn", "vss", "tkn"),
 }
 for p in "pn":
     NETS.update({
         "Msx" + p: ("testb", "x", "c" + p), "Mst" + p: ("test", "tap" + p, "c" + p),
-        "Msy" + p: ("testb", "y", "ch" + p), "Msf" + p: ("test", "taph" + p, "ch" + p),
+        "Msy" + p: ("testb", "y", "ch" + p), "Msf" + p: ("test", "tap" + p, "ch" + p),
         "Msx" + p + "p": ("test", "x", "c" + p), "Mst" + p + "p": ("testb", "tap" + p, "c" + p),
-        "Msy" + p + "p": ("test", "y", "ch" + p), "Msf" + p + "p": ("testb", "taph" + p, "ch" + p),
-        "Mt" + p: ("test", "tk" + p, "taph" + p),
+        "Msy" + p + "p": ("test", "y", "ch" + p), "Msf" + p + "p": ("testb", "tap" + p, "ch" + p),
     })
 
 # PLACEMENT
@@ -85,7 +80,7 @@ FOLLOWER = {"1": "M5", "2": "M6", "3": "M7", "4": "M8"}
 QUAD_GAP = 1.0
 LOADS = ["Myd", "Mpr", "Ml1a", "Ml2a", "Ml1b", "Ml2b", "Ml2c", "Ml1c", "Ml2d", "Ml1d", "Mp0", "Myx"]  # both centroids at the middle
 LOAD_GAP = 0.9
-REFERENCE = ["Mkp", "Mn0a", "My", "Mr1", "Mr2", "Myr", "Mn0b", "Mkn"]
+REFERENCE = ["Mn0a", "My", "Mr1", "Mr2", "Myr", "Mn0b"]
 REFERENCE_GAP = 1.2
 
 # TRACKS
@@ -101,10 +96,8 @@ BAND_CHANNEL = ["s1", "s2", "s3", "s4", "vss:middle", "outn", "outp"]
 BAND_HIGH = ["hn", "hp", "vss:high"]
 BAND_LOAD = ["y", "pr", "pg", "x", "vdd:shield", "outp", "outn"]
 BAND_GATES = ["pg", "pr", "x", "y", "vbn", "test", "testb"]
-BAND_REFERENCE = ["pg", "sr", "x", "y", "pr", "tk"]
-# mode-switch cell above each pair of capacitors
-BAND_SWITCH = ["x", "tap", "c", "taph", "ch", "y", "tk"]
-BAND_SWITCH_P = ["x", "tap", "c", "taph", "ch", "y"]
+BAND_REFERENCE = ["pg", "sr", "x", "y", "pr"]
+BAND_SWITCH = ["x", "tap", "c", "ch", "y"]           # mode-switch cells, reversed in the PMOS band
 
 L = {name: (num, dt) for name, num, dt in [
     ("Activ", 1, 0), ("GatPoly", 5, 0), ("Cont", 6, 0), ("NWell", 31, 0),
@@ -474,11 +467,7 @@ for pad, net in ((ry[0], "x"), (ry[1], "y")):
 Y_R = Y_GATES_TOP + 1.2                          # gate side
 Y_R_TOP = Y_R + max(SIZES[name][1] / SIZES[name][3] for name in REFERENCE)
 y_ref = Y_R_TOP + 0.7
-band("reference", BAND_REFERENCE, y_ref)
-tk = TRACKS.pop(("reference", "tk"))             # one slot: tkp on the left, tkn on the right
-for net in ("tkp", "tkn"):
-    TRACKS["reference", net] = {"y": tk["y"], "xs": []}
-Y_REF_TOP = tk["y"]
+Y_REF_TOP = band("reference", BAND_REFERENCE, y_ref)
 Y_PTAP_TOP = Y_REF_TOP + 0.7
 x = -ref_w / 2
 for name, width in zip(REFERENCE, ref_widths):
@@ -503,14 +492,14 @@ for side in (-1, 1):
         TRACKS[band_name, net]["xs"].append(xv)
 
 
-# MODE SWITCHES, GATE BIAS AND TEST TAPS
+# MODE SWITCHES, GATE BIAS AND TEST DIVIDER
 # One cell above each pair of capacitors, p side on the left. Its gate tracks are those of the
 # load row's gate band, carried out to both sides.
 X_SIDE = X_VDD + 1.5                             # inner end of each cell
 
 
 def side_cell(side, p):
-    net = {"c": "c" + p, "ch": "ch" + p, "tap": "tap" + p, "taph": "taph" + p, "tk": "tk" + p, "x": "x", "y": "y"}
+    net = {"c": "c" + p, "ch": "ch" + p, "tap": "tap" + p, "x": "x", "y": "y"}
     sw, swp = "sw" + p, "swp" + p
 
     def at(u):
@@ -524,20 +513,19 @@ def side_cell(side, p):
     y_ptap = y_band - 0.7 - 1.0
     y_p = TRACKS["gates", "testb"]["y"] + 1.2    # PMOS active bottom
     y_p1 = y_p + 2.0
-    y_bandp = band(swp, [net[k] for k in reversed(BAND_SWITCH_P)], y_p1 + 0.7)
+    y_bandp = band(swp, [net[k] for k in reversed(BAND_SWITCH)], y_p1 + 0.7)
     y_ntap = y_bandp + 0.7
-    for name, u in (("Msx", 2), ("Mst", 5), ("Msy", 11), ("Msf", 14), ("Mt", 17)):
+    for name, u in (("Msx", 2), ("Mst", 5), ("Msy", 11), ("Msf", 14)):
         mos(name + p, at(u), y_n, +1, sw, None, "gates")
     for name, u in (("Msx", 2), ("Mst", 5), ("Msy", 11), ("Msf", 14)):
         mos(name + p + "p", at(u + 1.2), y_p, -1, swp, None, "gates")
-    x1, x2 = sorted((at(0.5), at(23.5)))
+    x1, x2 = sorted((at(0.5), at(19.7)))
     tap_row("ptap1", x1, x2, y_ptap, "vss")
     tap_row("ntap1", x1, x2, y_ntap, "vdd")
     box("NWell", x1 - 0.3, y_p - 0.5, x2 + 0.3, y_ntap + 1.3)
     # joins between the two switch bands
-    column(net["ch"], at(20.5), [sw, swp])
-    column(net["taph"], at(21.3), [sw, swp])
-    column(net["tk"], at(22.1), ["reference", sw])
+    column(net["ch"], at(17.5), [sw, swp])
+    column(net["tap"], at(18.3), [sw, swp])
     column("x", -X_COLUMN if side < 0 else X_COLUMN + 0.8, ["reference", sw, swp])
     column("y", -X_COLUMN - 0.8 if side < 0 else X_COLUMN + 1.6, ["reference", sw, swp])
 
@@ -581,16 +569,6 @@ def side_cell(side, p):
     land(sw, net["x"], near.center().x, near.center().y)
     via1(far.center().x, far.center().y)
     land(sw, net["tap"], far.center().x, far.center().y)
-
-    # Rt upright in the outer strip, its top under the divider and its bottom brought back up
-    kind, w, l = RESISTORS["Rt" + p]
-    x_rt = side * (X_PLATE + 5.0) - (w if side < 0 else 0)
-    rt = resistor("Rt" + p, x_rt, Y_CF_TOP - 1.5 - l)
-    bottom, top_pad = rt
-    via1(top_pad.center().x, top_pad.center().y)
-    land(sw, net["taph"], top_pad.center().x, top_pad.center().y)
-    riser(net["tap"], side * (X_PLATE + 6.5), bottom.center().y, [sw, swp])
-    box("Metal1", bottom.center().x, bottom.bottom, side * (X_PLATE + 6.5), bottom.top)
     return y_ptap, y_ntap, x1, x2
 
 
@@ -602,7 +580,7 @@ for name in ("test", "testb"):
 # Metal5 rails above everything: vss, then vdd
 Y_VSS = Y_PTAP_TOP + 2.0
 Y_VDD = Y_VSS + 2.5
-x_rail = X_PLATE + 7.0
+x_rail = X_PLATE + 3.5
 box("Metal5", -x_rail, Y_VSS - 1.0, x_rail, Y_VSS + 1.0)
 box("Metal5", -x_rail, Y_VDD - 1.0, x_rail, Y_VDD + 1.0)
 for x in (-row_half + 1.0, 0.0, row_half - 1.0):
