@@ -1,5 +1,10 @@
 import os
+import sys
+
 import pya
+
+sys.path.insert(0, "layout")
+from drawing import Drawing
 
 # DEVICE SIZES (um); they must match circuit/cap_pair.spice
 CAP_UNIT = 10.5         # side of one MIM unit; six in parallel are 1.0 pF
@@ -54,26 +59,13 @@ L = {name: (num, dt) for name, num, dt in [
     ("TopVia1", 125, 0), ("TopMetal1", 126, 0), ("TopVia2", 133, 0), ("TopMetal2", 134, 0)]}
 TEXT = {"Metal1": (8, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
 
-ly = pya.Layout()
-ly.technology_name = "sg13g2"
-ly.dbu = 0.001
-top = ly.create_cell("cap_pair")
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(ly.layer(*L[layer])).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def label(layer, text, x, y):
-    top.shapes(ly.layer(*TEXT[layer])).insert(pya.DText(text, x, y))
+drawing = Drawing("cap_pair", L, TEXT)
+ly, top = drawing.ly, drawing.top
+box, label, pcell = drawing.box, drawing.label, drawing.pcell
 
 
 def place(cell, x, y):
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
-
-
-def pcell(name, **params):
-    return ly.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
 
 
 def shapes_of(cell, layer):

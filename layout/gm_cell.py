@@ -1,5 +1,10 @@
 import os
+import sys
+
 import pya
+
+sys.path.insert(0, "layout")
+from drawing import Drawing
 
 # DEVICE SIZES (um); they must match circuit/gm_cell.spice
 INPUT = (10.0, 0.13, 2)         # XM1a..x and XM2a..x: w, l, ng
@@ -29,22 +34,9 @@ POWER_W = 1.0           # Metal4 width of the vdd and vss columns
 GAP = 0.7               # between items in a row; PMOS pSD edges 0.34 um apart
 WELL_GAP = 1.5          # around an isolbox or a separate n-well
 
-ly = pya.Layout()
-ly.technology_name = "sg13g2"
-ly.dbu = 0.001
-top = ly.create_cell("gm_cell")
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(ly.layer(*L[layer])).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def label(layer, text, x, y):
-    top.shapes(ly.layer(*TEXT[layer])).insert(pya.DText(text, x, y))
-
-
-def pcell(name, **params):
-    return ly.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+drawing = Drawing("gm_cell", L, TEXT)
+ly, top = drawing.ly, drawing.top
+box, label, pcell = drawing.box, drawing.label, drawing.pcell
 
 
 def shapes_of(cell, layer):
