@@ -1583,111 +1583,178 @@ layout/squarer.py draws the squarer from the kit's PCells (`make gds` writes
 build/gds/squarer.gds, and `make doc-layout` renders doc/squarer_layout.png from it).
 Every device size sits in the two tables at the top of the script, and the placement
 follows the widths that the PCells return, so a new width, finger count or length of
-the quads or the load resistors is a table edit. The script was built again with the
-triode quad at 12/0.13 um in 3 um fingers, at 6/0.25 um and at 8/0.18 um, with followers
-of 16 to 24 um and RL at 3.2 um, and each variant passed DRC.
+the quads or the load resistors is a table edit. In a scratch copy, with the schematic
+edited to match, the script was built with followers of 20 um in 5 um fingers, with a
+triode quad of 12 um in four fingers, with RL at 3.2 um and RS at 21 um, and with RS
+1 um wide. Each variant passed DRC and LVS.
 
-The two coupling MIMs sit left and right of a central column, each beside its own end
-of the core, and a Metal5 tab from each bottom plate feeds that side's lower gate
-track. The column holds, from the bottom up:
+Floorplan
+~~~~~~~~~
+
+The four coupling MIMs stand in two stacks, one on each side of a central column. In
+each stack Cc is below and Cf above, 2 um apart, and a TopMetal1 bridge near the core
+joins their top plates on rfp or rfn. Cc's bottom plate reaches the lower gate band and
+Cf's the upper one, each through a straight Metal5 tab that runs 2.0 um from the plate
+to the end of its track. The central column holds, from the bottom up:
 
 - the lower gate band (gn, gp) under the triode row;
 - the triode row and the follower row, facing a channel that holds the core's ptap,
   the tracks s1 to s4 and the two outputs;
-- the upper gate band (gn, gp);
-- the load resistors, with vr under them;
-- the pg, x and output tracks, the ntap and the PMOS load row;
-- the gate band of the loads, then the reference row (Mn0a, Mr1, Mr2, Mn0b) under the
-  top ptap;
+- the upper gate band (hn, hp) over the follower row;
+- vr and the load resistors;
+- Cy, whose top plate comes out on TopMetal1 to a Metal5 island, and Ry above it;
+- the load band (y, pr, pg, x, the vdd shield and the outputs), the ntap and the PMOS
+  row (Myd, Mpr, the loads, Mp0, Myx);
+- the gate band (pg, pr, x, y, vbn, test, testb);
+- the reference row (Mn0a, My, Mr1, Mr2, Myr, Mn0b), its band and the top ptap;
 - the vss and vdd rails on Metal5.
 
-Above each capacitor a small cell holds that side's four mode switches, with Rb and the
-test divider lying along x between the cell and the capacitor. The hot end of Rb drops
-to the bottom plate under it. The test and testb tracks run through the load row's gate
-band to both cells.
+The load band reaches past the capacitors' inner edges, so it starts above Cf, and the
+room that leaves under it holds Cy and Ry.
 
-Matching:
+Above each stack a cell holds that side's switches: Msx, Mst, Msy and Msf under the
+test tracks of the gate band, and the four PMOS halves above them. Rb lies along the top
+edge of Cc, in the gap between the plates, and Rf along the top edge of Cf, drawn alike.
+Each hot end drops to its own plate, and each cold end sits just past the plates' outer
+edge. R1 and R2 lie on two lines over Rf, and a tap column in each cell joins the tap to
+the Mst and Msf switches of both bands.
+
+Matching
+~~~~~~~~
 
 - Each column of the core holds a triode device under the follower of the same branch,
   in the order dummy, 1a, 2a, 3a, 4a, 4b, 3b, 2b, 1b, dummy. The a and b halves of every
   branch sit mirrored about the centre, so the four branches of both quads share one
   centroid. The dummies have every terminal on vss.
-- The PMOS row runs Mpr, l1a, l2a, l1b, l2b, l2c, l1c, l2d, l1d, Mp0, so the two outputs'
-  loads interleave about one centroid.
+- The PMOS row runs Myd, Mpr, l1a, l2a, l1b, l2b, l2c, l1c, l2d, l1d, Mp0, Myx, so the
+  two outputs' loads interleave about one centroid, and the two mirrors (Mp0 and Mpr,
+  Myd and Myx) take the ends. In the reference row My and Myr stand on either side of
+  the replica pair, with Mn0a and Mn0b further out.
 - RLp and RLn stand side by side, mirrored. RSp and RSn lie along x, one above the other,
-  shifted 3 um apart so that each end has a free way to its net.
-- gp enters from the left and gn from the right. The lower gate band has gp nearer the
-  triode row and the upper band gn nearer the followers, so the two nets have the same
-  stub and track lengths. vss shields lie outside both gate bands and between the s
-  tracks and the outputs, and a vdd shield lies beside the outputs in the load band.
-- The channel puts outn further from the followers and the load band puts outp further
-  from the loads, so the longer stubs of one output in one band balance those of the
-  other.
+  shifted 3 um apart so that each end has a free way to its net. The rows under RL
+  follow the rsil width.
+- The p gate nets enter from the left and the n gate nets from the right, all four on
+  tabs of the same shape. The lower band has gp nearer the triode row and the upper
+  band hn nearer the followers, so rfp and rfn carry the same stub lengths. vss shields
+  lie outside both gate bands and between the s tracks and the outputs.
+- The outputs rise in the gaps next to the dummies, each on the side of its own RL,
+  whose top pad it takes on the way. hp and hn lie over the follower row, on the side
+  away from the channel, and each output crosses one of them once (outp crosses hp,
+  outn crosses hn).
 
-`signoff run signoff/squarer.toml` on the current layout passes DRC with no error and
-LVS with a match, and gives an area of 135.2 by 81.4 um (11,002 um^2) with 352.7 fF of
-wiring. The wiring of the named nets (fF, `signoff extract signoff/squarer.toml squarer`)
-against the estimates that the schematic carried until now:
+Extraction
+~~~~~~~~~~
+
+The figures of this section up to the last paragraph are from the cut that still drew
+the followers' shifted test taps (Rt, Mt and the sinks Mk), on the schematic of 45cdd4c.
+Those devices then left the schematic (see the follower gates below the triode gates) and
+the layout. Without them the side cells moved 3.5 um inward, and `signoff run
+signoff/squarer.toml` passes DRC with no error and LVS with a match at 127.8 by 130.4 um
+(16,665 um^2), with the squarer's own square-law error at 1.75%, 3.66% and 0.08% and its
+full scale at 67.0, 58.6 and 65.7 mV (tt, ss, ff). The cut with the taps read 134.8 by
+131.2 um (17,686 um^2, 74 devices, 13 ports) with 607.5 fF of wiring. The wiring of its
+named nets (fF, `signoff extract signoff/squarer.toml squarer`) against the estimates of
+the schematic at 45cdd4c:
 
 ==========  ==========  ========
 Net         Extracted   Estimate
 ==========  ==========  ========
-gp, gn      32.9, 32.4  10
-s1, s2      16.1, 16.2  none
-s3, s4      17.2, 15.3  none
-outp, outn  39.9, 41.1  15
-x           29.8        5
+gp, gn      24.6, 25.0  10
+hp, hn      27.8, 27.0  10
+rfp, rfn    14.8, 14.7  none
+s1, s2      15.2, 15.4  none
+s3, s4      16.2, 14.3  none
+outp, outn  39.6, 41.0  15
+x           49.1        5
+y           46.6        none
+pr          32.4        none
 ==========  ==========  ========
 
-Of gp's 32.9 fF, 16.6 fF is the bottom plate to the substrate and 2.3 fF its fringe to
-the top plate (Magic's extraction of one 40 um cmim alone). Each s node takes 5.9 to
-7.1 fF from its own output, of which about 4 fF lies in the strips of its two followers
-(2.0 fF in an extraction of one follower alone).
+An extraction of one 40 um cmim alone gave 16.8 fF from the bottom plate to the
+substrate, 5.6 fF from the top plate and 2.4 fF between the plates' edges, so the
+plates carry most of every gate net, and the gate wiring itself adds 2.4 fF to vss on
+gp and 3.8 fF on hp. The two nets of each side add up alike (gp and hp 52.4 fF, gn and
+hn 52.0 fF). Each follower gate couples to the outputs by under 1.2 fF in all (hp 0.54
+and 0.38 fF to outp and outn, hn 0.61 and 0.52 fF). The previous cut of this layout,
+with one capacitor a side, had 32.9 fF on gp and 8.0 fF on rfp.
+
+Runs
+~~~~
 
 The row squarer_square_law (bench/squarer_law.spice) drives the squarer alone with its
 bias block and the Gm cell's schematic as its load, the Gm outputs held at VCMO, and
 compares 50 and 250 mV bursts at 4 GHz. Its limit of 9.6% is the channel's 10% less the
-0.4% that the architecture gives the Gm cell's third-order error. The same run gives the squarer's own full scale,
-the differential output for the 250 mV burst less the zero reading. The schematic
-column is from `signoff sim` before the wire loads were taken out.
+0.4% that the architecture gives the Gm cell's third-order error. The same run gives
+the squarer's own full scale, the differential output for the 250 mV burst less the zero
+reading. The drawn columns are from `signoff run signoff/squarer.toml` and the
+schematic columns from `signoff sim ... law --schematic` on the schematic of 45cdd4c
+with its wire-load estimates.
 
 ======  ============  ==========  ====================  ==================
 Corner  Error, drawn  Schematic   Full scale, drawn     Schematic
 ======  ============  ==========  ====================  ==================
-tt      5.41%         5.64%       62.1 mV               66.5 mV
-ss      7.21%         7.69%       63.0 mV               67.1 mV
-ff      5.82%         6.03%       57.3 mV               61.1 mV
+tt      1.73%         2.18%       66.9 mV               71.7 mV
+ss      3.65%         3.51%       58.5 mV               61.9 mV
+ff      0.08%         0.10%       65.7 mV               69.9 mV
 ======  ============  ==========  ====================  ==================
 
 The channel's dynamic_range bench at tt (`signoff sim signoff/channel.toml dynamic_range
---corner tt`, extracted squarer and pairs, about 10 minutes) printed these before it
-stopped, against the same bench on the schematic squarer with its wire-load estimates:
+--corner tt`, extracted squarer and pairs) printed:
 
-=========================  =================  ===============
-Figure                     Extracted squarer  Schematic
-=========================  =================  ===============
-square_law_error_pct       6.52               6.85
-square_law_error_12mv_pct  6.95               7.46
-square_law_error_over_pct  8.46               8.95
-over_full_scale_mv (A, B)  102.2, 102.8       109.1, 109.6
-margin_input_mv            15.2               8.3
-margin_ncascode_mv         29.6               13.1
-margin_pcascode_mv         6.1                -7.3
-margin_load_mv             13.3               13.2
-margin_sink_mv             12.9               5.5
-margin_triode_mv           no figure          -144
-full scale, 250 mV (A, B)  265.4, 265.6 mV    286.3, 286.5 mV
-=========================  =================  ===============
+=========================  =================
+Figure                     Extracted squarer
+=========================  =================
+square_law_error_pct       2.31
+square_law_error_12mv_pct  2.61
+square_law_error_over_pct  1.96
+over_full_scale_mv (A, B)  96.7, 97.7
+margin_input_mv            6.7
+margin_ncascode_mv         20.7
+margin_pcascode_mv         0.8
+margin_load_mv             13.2
+margin_sink_mv             8.8
+margin_triode_mv           45.7
+full scale, 250 mV (A, B)  284.1, 283.7 mV
+=========================  =================
 
 The full scale row is the held value of the 250 mV burst less the zero reading, taken
-with `python3 -m measure held` from each run's dynamic_range.txt. The margins are taken
-through the largest burst, whose held output is now smaller.
+with `python3 -m measure held` from the run's dynamic_range.txt. The same bench with the
+schematic squarer of 45cdd4c and its wire-load estimates stopped at 671 ns with a
+timestep too small on the probe of a buffer sink, so it gave no figure to set beside
+these.
 
-What failed on the way:
+The band bench at ss and the stream bench at tt, with the extracted squarer and with the
+schematic one of 45cdd4c:
 
-- The first extraction split gp and gn, each into the capacitor with its Rb and the
-  gate tracks. The Metal5 tab started 0.6 um outside the bottom plate because of a sign
-  slip. The tab now overlaps the plate.
+========================  ========  =================  ==============
+Figure                    Run       Extracted squarer  Schematic
+========================  ========  =================  ==============
+flatness_db               band, ss  1.972              1.777
+full_scale_mv             stream    283.0 to 283.3     305.7 to 305.9
+zero_after_other_full_mv  stream    0.090              0.095 to 0.096
+========================  ========  =================  ==============
+
+The band run at ss printed every margin as well, all positive (input 28.1, NMOS
+cascodes 231.5, PMOS cascodes 90.4, loads 12.9, sinks 22.1, triode 120.7 mV).
+
+The drawn squarer loses 5.5 to 6.7% of its own full scale against the schematic, as
+the previous cut did, and 7.4% of the channel's at tt. It costs 0.2 dB of flatness at ss, which
+leaves 0.03 dB to the 2 dB limit. The extracted input side of each port carries about
+67 fF (rfp, gp and hp) against the schematic's 20 fF, and about 42 fF of that is the plates'
+own capacitance to the substrate (two bottom plates and the joined top plates). Cc and
+Cf are nearly a short at 4 GHz, so every plate loads the 100 ohm source directly.
+
+The planted fault squarer_rl_width now edits the rsil width in the layout table as
+well as in the schematic, and its [[fault]] entry rebuilds the GDS, so the channel
+simulates the patched squarer as drawn. The stream bench at tt on a patched copy gave
+full_scale_mv of 187.1 to 187.2, which the row full_scale_typical (270 to 330 mV) refuses.
+
+What failed on the way
+~~~~~~~~~~~~~~~~~~~~~~
+
+- The first extraction of the previous cut split gp and gn, each into the capacitor
+  with its Rb and the gate tracks. The Metal5 tab started 0.6 um outside the bottom
+  plate because of a sign slip. The tab now overlaps the plate.
 - The switch PMOS wells were not on vdd, because the vdd columns beside the load row
   stood next to its ntap and not on it. The ntap now reaches under them.
 - DRC found the rppd resistors of the divider 1.6 um apart, under the pSD, EXTBlock
@@ -1695,21 +1762,21 @@ What failed on the way:
   rppd pair's pSD, and single-cut via pads under the least Metal2 to Metal4 area of
   0.144 um^2. The lines are now 2.0 um apart, the rppd pair 0.2 um further up, and every
   via stack has 0.4 um pads, with short stubs and tracks drawn at least 0.6 um long.
-- The full LVS refused the schematic's ideal wire loads (Xwgp, Xwgn, Xwop, Xwon, Xwx),
-  which `signoff extract` had passed over. They are gone from circuit/squarer.spice.
+- The full LVS refused the schematic's ideal wire loads, which `signoff extract` had
+  passed over. They stay out of circuit/squarer.spice while the squarer is drawn.
 - The first extraction that matched had outn at 43.9 fF against 40.4 fF for outp, and
   gp at 1.4 fF to vr where gn had none. The shields and the reversed order of the load
   band above brought the outputs within 1.2 fF and the gates within 0.5 fF.
-- Full scale falls by 7% with the drawn squarer. In scratch runs of the squarer_law deck
-  at tt on an earlier cut of this layout (full scale 61.8 mV), with capacitors dropped
-  from its extracted netlist, full scale was 68.9 mV with no wiring at all, 65.6 mV
-  without the wiring of gp and gn, 64.5 mV without that of s1 to s4, and 62.2 mV with the
-  bottom plates' 11 fF to the substrate moved to rfp and rfn. Cc is nearly a short at
-  4 GHz, so load on rfp acts almost as load on gp, and turning the MIMs over would gain
-  under 1%. The loss is in the gate and s-node wiring and is not recovered in this change.
-- With the squarer drawn, the channel benches lose their triode margins.
-  bench/include/margins.inc probes @n.xch.xsq.xm1a and the other triode devices by their
-  schematic names, which the extracted netlist does not keep (signoff numbers its
-  devices X0, X1 and so on, one device per finger), so ngspice stops on those lines and
-  signoff takes no figure from the run. The dynamic_range run above is one such run.
-  This is open.
+- Full scale fell by 7% with the previous cut. In scratch runs of the squarer_law deck
+  at tt on it (full scale 61.8 mV), with capacitors dropped from its extracted netlist,
+  full scale was 68.9 mV with no wiring at all, 65.6 mV without the wiring of gp and
+  gn, 64.5 mV without that of s1 to s4, and 62.2 mV with the bottom plates' 11 fF to the
+  substrate moved to rfp and rfn. Cc is nearly a short at 4 GHz, so load on rfp acts
+  almost as load on gp, and turning the MIMs over would gain under 1%.
+- The output columns of the first cut with four capacitors stood on the wrong sides
+  (the offset of the gaps next to the dummies is negative, and the script multiplied it
+  by the side), so each output took the other output's RL. LVS still matched, because
+  the two RL branches are alike and only the inner nets rlp and rln swapped names. It
+  came out when the variant with RS at 21 um moved RL off the output columns, and the
+  Metal1 strap then drawn from each pad to its column shorted outp to outn. The offsets
+  are now positive, and every run above is on the corrected layout.

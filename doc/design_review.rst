@@ -137,9 +137,11 @@ given.
      - Offset missed its row at tt and ss (92.5 and 90.2 mV against 75 mV), with outputs A and
        B moving together.
      - serious
-     - The offset was split by block with the kit's mismatch model: the triode quad gives most
-       of it. Longer devices, more area and a chopper were tried, and none held offset,
-       linearity and flatness together (design notes, offset).
+     - The offset was split by block with the kit's mismatch model: the triode quad gave most
+       of it. Longer devices, more area and a chopper held offset, linearity and flatness
+       together in none of the runs. The follower quad's gates now sit 0.2 V below the triode
+       gates, on their own coupling capacitors, which puts the triode deep in triode (design
+       notes, offset; follower gates below the triode gates).
      - offset_a and offset_b, 30 samples at tt and ss: 74.3 and 75.3 mV at tt, 66.3 and 67.2 mV at ss (29 samples). Not met, see signoff/pending.
    * - DR14
      - The Gm output swing did not hold full scale: the PMOS cascode left saturation at tt and
@@ -194,8 +196,8 @@ given.
    * - DR22
      - The offset is the threshold term, which width does not buy.
      - serious
-     - See DR13: the squarer's smallest steps in length and area were simulated against the
-       flatness row.
+     - See DR13. With the triode at a Vds of 23 to 44 mV its current hardly follows its
+       threshold, and the followers' own mismatch is now the larger share.
      - offset_a and offset_b at tt and ss, band_flatness at every corner: 1.23, 1.38 and 1.17 dB.
    * - DR23
      - A late window could take the head of the next symbol.
