@@ -1507,28 +1507,34 @@ ports it checked before.
 CPU time of CI
 --------------
 
-Measured in one run of `.ci/run` on a clean clone of commit 33d6999 on 8 cores (1517 s in
-all), from each run's deck and log times, one ngspice thread a run. The machine was shared
-with a low-priority run of the crossed corners for its last minutes.
+Measured in one run of `.ci/run` on a clean clone of commit ce5411b on 8 cores (3353 s in
+all), from each run's deck and log times, one ngspice thread a run, with the squarer, the Gm
+cell and the pairs extracted.
 
 =====================================  ====  ===========  ===========
 Run                                    Runs  Longest min  Total min
 =====================================  ====  ===========  ===========
-dynamic_range                          3     8.4          24.5
-test_inl                               3     8.1          23.2
-stream                                 3     5.5          16.0
-reset                                  3     4.9          13.9
-band                                   3     3.5          10.1
-offset (30 samples at tt and ss)       60    1.0          48.8
-power (channel, then gates)            1     3.9          3.9
-droop, cmfb, noise, sequencer          8     1.8          3.2
-planted faults (channel)               2                  5.7
-capacitor pair sign-off                1                  0.2
-total                                                     about 150
+offset (30 samples at tt and ss)       60    1.7          83.9
+test_inl                               3     21.8         62.5
+dynamic_range                          3     19.6         58.4
+stream                                 3     13.3         39.8
+reset                                  3     11.2         33.5
+band                                   3     7.7          22.6
+power (channel, then gates)            1     7.3          7.3
+droop, cmfb, noise, sequencer          8     3.9          8.1
+planted faults (channel)               2                  11.7 (wall)
+total of the channel's spec runs                          316.2
 =====================================  ====  ===========  ===========
 
-The offset samples are the largest share. The longest single run, dynamic_range at one
-corner, sets the floor of the CI time; the 300 mV burst added 13% to it.
+The run took 3353 s against the 30 minutes that the plan aims at and the 45 that it allows.
+The channel's spec runs took 2558 s of it and its planted faults another 702 s, which run
+after them: the fault on the load resistors rebuilds the GDS and reruns the stream bench at
+tt on the extracted core. The extracted Gm cell has 319 devices against the schematic's 70
+(one per finger), which made every channel bench about 1.7 times slower than on the
+schematic core (stream at tt 10.4 against 6.1 minutes in the Gm cell's own runs). Cutting it
+back is open (pending row ci_time): a fault aimed at a shorter bench, fewer levels or
+frames in test_inl, and a shorter dynamic-range sweep are the candidates. The offset bench
+already reads the first hold of each output and stops at 105 ns.
 
 Crossed corners
 ---------------
@@ -1575,6 +1581,31 @@ What failed there:
 
 These stay on the pending list under crossed_corners. The noise bench at ss_cold_bcs and
 ff_hot_low_wcs first ran out of its time beside the CI run and was run again alone.
+
+A third round ran on the squarer with its follower gates below the triode gates, the drawn Gm
+cell and the drawn pairs (`signoff sim`, commits ae4d2e6 to a877074). The noise, cmfb and
+droop benches and the stream at ff_hot_low_wcs simulated the squarer's schematic with its wire
+estimates, and the streams at ff_cold_high and ss_hot the extracted squarer:
+
+================================  ===========  ==============  ============  ======
+Figure                            ss_cold_bcs  ff_hot_low_wcs  ff_cold_high  ss_hot
+================================  ===========  ==============  ============  ======
+held_noise_mv (estimate)          0.58         0.59            0.64          0.57
+phase_margin_deg                  77.5         67.9            63.3          80.2
+droop_mv (limit 3)                1.03         0.92            0.12          2.50
+full_scale_mv (210 to 390)        no figure    238.5           337.8         226.6
+memory_same_output_mv (0.3)       no figure    0.05            0.00          -0.11
+zero_after_full_mv (0.3)          no figure    0.05            -0.01         -0.12
+carry_previous_window_mv (0.3)    no figure    0.04            0.09          0.11
+zero_before_other_full_mv (0.3)   no figure    0.29            -0.08         0.31
+first_reading_mv (0.3)            no figure    0.15            0.05          0.19
+================================  ===========  ==============  ============  ======
+
+Every operating point converged by stepping, ff_cold_high included. The stream at ss_cold_bcs
+ran out of its 30 minutes on a machine loaded by about twenty runs and gave no figure, and
+zero_before_other_full misses by 0.01 mV at ss_hot. Both stay under crossed_corners. The
+phase margins do not include the CMFB followers' well junctions, which the extraction leaves
+out (isolbox_well).
 
 Squarer layout
 --------------

@@ -8,8 +8,8 @@ schematics added DR13 to DR18, and a review of the revised budgets DR19 to DR23.
 the design was changed for each case, and no requirement or limit was eased.
 
 The figures in the last column come from the CI run named in the README's table of results
-(commit 33d6999), on the schematic core with the extracted capacitor pairs, at the corner
-given.
+(commit ce5411b), on the extracted core (squarer, Gm cell and capacitor pairs drawn), at
+the corner given.
 
 .. list-table::
    :header-rows: 1
@@ -30,22 +30,22 @@ given.
      - stream and dynamic_range at every corner, and the headroom margins that every
        channel bench prints (margin_input_mv, margin_ncascode_mv, margin_pcascode_mv,
        margin_load_mv, margin_sink_mv, margin_triode_mv), held by rows through a burst past
-       full scale (DR14). At tt they read 8.3, 13.1, -7.3, 13.2 and 5.5 mV there.
+       full scale (DR14). At tt they read 5.9, 12.5, -6.9, 12.5 and 5.7 mV there.
    * - DR2
      - The buffer floor and the headroom table did not hold at ss with real device sizes.
      - serious
      - Devices sized by inversion coefficient, the hold sharing budgeted at 0.93, a
        capacitor-node window checked at every corner.
-     - dynamic_range and test_inl at ss, and the printed margins: square_law 10.07% at ss
-       (not met), test_mode_inl 3.80 mV at ss, buffer sink margin -27.7 mV at ss through the
-       300 mV burst (not met).
+     - dynamic_range and test_inl at ss, and the printed margins: square_law 3.47% at ss,
+       test_mode_inl 0.46 mV at ss, buffer sink margin -16.6 mV at ss through the 295 mV
+       burst (not met).
    * - DR3
      - Offset did not close at the planned squarer area (about 84 mV against 75 mV).
      - serious
      - Triode devices of 12 um and followers of 40 um, each as two instances; Gm input
        pair as 24 instances a side; large PMOS loads and tails.
-     - offset_a and offset_b, 30 samples at tt and ss: 74.3 and 75.3 mV at tt, 66.3 and
-       67.2 mV at ss (29 samples). Not met yet, see signoff/pending.
+     - offset_a and offset_b, 30 samples at tt and ss: 56.1 and 56.7 mV at tt, 50.0 and
+       50.3 mV at ss, with the follower gates below the triode gates (DR13).
    * - DR4
      - The power run with the sequencer's cells on transistors and the planted faults'
        reruns did not fit the CI time.
@@ -53,7 +53,7 @@ given.
      - The power bench runs the channel with the sequencer cosimulated and the mapped
        gates alone on transistors over one 2S period, and adds the two. Faults rerun
        short rows.
-     - the power row, 3.20 mW at tt, and the CI time that .ci/run prints (1517 s).
+     - the power row, 3.19 mW at tt, and the CI time that .ci/run prints (3353 s).
    * - DR5
      - A_in and H_in act before the squarer, so they enter the held value squared, and
        the DC test path bypassed both.
@@ -115,14 +115,16 @@ given.
      - The pull-down at the start of each reset (DR7), lengthened to about 1 ns, handles
        it. A row now holds it, and the stream bench reads it with a zero window of the
        other output between.
-     - memory_same_output: 0.08 mV at tt, -0.43 mV at ss (not met, see signoff/pending).
+     - memory_same_output: 0.09 mV at tt, -0.38 mV at ss (not met, see signoff/pending).
    * - R2
      - Square law and droop are required on the extracted core, but a configuration of
        kind models accepts schematics.
      - serious
-     - The capacitor pairs are drawn (signoff/cap_pair.toml) and every channel bench
-       simulates their extracted netlist. The squarer and the Gm cell are not drawn yet.
-     - signoff/pending, under extracted_core, layout_squarer and layout_gm_cell.
+     - The squarer, the Gm cell and the capacitor pairs are drawn, each with its own
+       configuration of kind analog, and every channel bench simulates their extracted
+       netlists.
+     - dynamic_range and droop on the extracted core: square_law 2.29, 3.47 and 0.53% at tt,
+       ss and ff, hold_droop 0.32 mV at ff.
    * - R3
      - Nothing set the pairs' common mode during a long reset, so the first readings
        after it could be wrong.
@@ -142,41 +144,40 @@ given.
        together in none of the runs. The follower quad's gates now sit 0.2 V below the triode
        gates, on their own coupling capacitors, which puts the triode deep in triode (design
        notes, offset; follower gates below the triode gates).
-     - offset_a and offset_b, 30 samples at tt and ss: 74.3 and 75.3 mV at tt, 66.3 and 67.2 mV at ss (29 samples). Not met, see signoff/pending.
+     - offset_a and offset_b, 30 samples at tt and ss (CI run of ce5411b, extracted core): 56.1 and 56.7 mV at tt, 50.0 and 50.3 mV at ss.
    * - DR14
      - The Gm output swing did not hold full scale: the PMOS cascode left saturation at tt and
        the buffer sinks at ss.
      - serious
-     - dynamic_range ends with a 290 mV burst, at least full scale plus 75 mV (row
+     - dynamic_range ends with a 295 mV burst, at least full scale plus 75 mV (row
        over_full_scale), and a row holds each printed margin at zero or more through it.
-     - over_full_scale 109.6, 98.5 and 109.5 mV past full scale (tt, ss, ff). Least margins through it: input 8.3, 7.5, -4.1; NMOS cascodes 13.1, 96.3, -31.0; PMOS cascodes -7.3, -42.0, 39.0; loads 13.2, 3.0, 10.9; sinks 5.5, -27.7, 54.4 mV. Not met, see signoff/pending.
+     - over_full_scale 109.4, 87.0 and 113.1 mV past full scale (tt, ss, ff; CI run of ce5411b, extracted core). Least margins through it: input 5.9, 15.5, -5.3; NMOS cascodes 12.5, 126.4, -43.4; PMOS cascodes -6.9, -18.9, 28.1; loads 12.5, 9.6, 13.2; sinks 5.7, -16.6, 49.0; triode quad 41.9, 43.9, 49.2 mV. Not met, see signoff/pending.
    * - DR15
      - Every window was about 0.6 ns shorter than its WLEN cycles, a fixed loss that test-mode
        INL reads as a term in input squared.
      - serious
      - Every edge of a pair follows its clock edge by the same two stages, and the test
        procedure runs at SLEN 13.
-     - test_mode_inl: 2.98, 3.80 and 3.33 mV at tt, ss and ff; the windows that test_inl measures are within 12 ps of WLEN
-       cycles at every corner.
+     - test_mode_inl: 0.64, 0.46 and 1.62 mV at tt, ss and ff (CI run of ce5411b, extracted core).
    * - DR16
      - Each symbol carried about 1% of full scale into the next at WLEN = S.
      - serious
      - In the gap between abutting windows the equaliser shorts the squarer outputs, the Gm
        cascode sources and the Gm outputs.
-     - carry_previous_window, from the stream bench: 0.09, 0.10 and 0.10 mV at tt, ss and ff.
+     - carry_previous_window, from the stream bench: 0.10, 0.13 and -0.01 mV at tt, ss and ff (CI run of ce5411b, extracted core).
    * - DR17
      - CI took 2834 s, past its 30-minute aim, before the core was drawn.
      - serious
      - test_inl runs five levels at SLEN 13 (about 5 CPU minutes a corner, from 13), the stream
        reads each effect once, and the CPU table in the design notes is kept from measured
        times.
-     - the CI time that .ci/run prints: 1517 s on 8 cores.
+     - the CI time that .ci/run prints: 3353 s on 8 cores with the core drawn, past the 45-minute limit (pending row ci_time).
    * - DR18
      - The noise estimate took its gain from the plan.
      - minor
      - The noise bench takes the held value per unit charge and the hold gain from runs in its
        own deck, and adds the pair's kT/C and the buffer's noise.
-     - held_noise, an estimate from .noise: 0.59, 0.51 and 0.68 mV at tt, ss and ff.
+     - held_noise, an estimate from .noise: 0.60, 0.52 and 0.69 mV at tt, ss and ff (CI run of ce5411b).
    * - DR19
      - Bandwidth alone could not close the carry.
      - fatal for the carry budget
@@ -187,23 +188,23 @@ given.
      - Delaying only W would have shortened the hold.
      - serious
      - W, H, R and the pull-downs all follow their clock edges by one latency.
-     - hold_ns, which droop prints from the driver outputs: 27.51 ns at ff; hold_droop 0.25 mV at ff.
+     - hold_ns, which droop prints from the driver outputs: 27.51 ns at ff; hold_droop 0.32 mV at ff (CI run of ce5411b, extracted core).
    * - DR21
      - The ss window could not hold full scale plus 75 mV.
      - serious
      - VCMO is 0.685 V at ss (0.665 V before). The load resistors of the squarer are a quarter rppd and three quarters rsil, so full scale at ss falls to 269 mV (336.7 mV before) while tt and ff stay near 290 mV.
-     - the margin rows at ss through the 300 mV burst: PMOS cascodes -42.0 mV and buffer sinks -27.7 mV (not met); input 7.5, NMOS cascodes 96.3 and loads 3.0 mV.
+     - the margin rows at ss through the 295 mV burst (CI run of ce5411b, extracted core): PMOS cascodes -18.9 mV and buffer sinks -16.6 mV (not met); input 15.5, NMOS cascodes 126.4 and loads 9.6 mV. Full scale at ss is 226.9 mV.
    * - DR22
      - The offset is the threshold term, which width does not buy.
      - serious
      - See DR13. With the triode at a Vds of 23 to 44 mV its current hardly follows its
        threshold, and the followers' own mismatch is now the larger share.
-     - offset_a and offset_b at tt and ss, band_flatness at every corner: 1.23, 1.38 and 1.17 dB.
+     - offset_a and offset_b at tt and ss, band_flatness at every corner: 1.78, 1.97 and 1.72 dB (CI run of ce5411b, extracted core).
    * - DR23
      - A late window could take the head of the next symbol.
      - serious
      - The drivers close W one latency after its clock edge (0.41 ns at tt, 0.64 ns at ss,
        0.28 ns at ff), and MIM capacitors neutralise the Gm input pair's gate-drain
        capacitance, through which the squarer's step reached the cascode sources first.
-     - zero_before_other_full, from the stream bench: 0.03 mV at tt, -0.09 mV at ff, 0.85 mV at ss (not met). At ss the window closes after
+     - zero_before_other_full, from the stream bench: 0.05 mV at tt, -0.07 mV at ff, 0.63 mV at ss (not met; CI run of ce5411b). At ss the window closes after
        the squared current's 2% arrival (0.44 ns), because the kit's slow Liberty is at 125 C.

@@ -14,59 +14,67 @@ IBIAS (20 uA) --> bias: mirrors and replicas for VR, VCMO and the cascode gates
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit 33d6999 on 2026-12-20 (1517 s on 8 cores), whose `signoff run signoff/channel.toml` ended in SIGNOFF OPEN and `signoff run signoff/cap_pair.toml` in SIGNOFF PASS. The capacitor pairs are drawn, and every channel bench simulates their extracted netlist; the squarer, the Gm cell, the buffers, the bias and the drivers are schematics with estimated wire loads. So each channel figure is from the schematic core with extracted pairs. No figure comes from the model yet. Items that are not met are listed, with their reasons, in signoff/pending.
+The figures below come from the run of `.ci/run` on a clean clone of commit ce5411b on 2026-12-21 (3353 s on 8 cores, past the 45 minutes that CI may take; see the CPU table in doc/design_notes.rst), whose `signoff run` ended in SIGNOFF OPEN for the channel and in SIGNOFF PASS for the capacitor pair, the Gm cell and the squarer. The squarer, the Gm cell and the capacitor pairs are drawn, and every channel bench simulates their extracted netlists. The buffers, the bias and the drivers are schematics. So each channel figure is from the extracted core. No figure comes from the model yet. Items that are not met are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| full_scale_typical (mV) | 270 to 330 | 286.5 | | | schematic core, extracted pairs |
-| full_scale (mV) | 210 to 390 | 286.5 | 269.1 | 290.5 | schematic core, extracted pairs |
-| square_law (%) | 10 | 6.85 | 10.07, not met | 7.41 | schematic core, extracted pairs |
-| square_law_12mv, stretch (%) | 10 | 7.46 | 11.59 | 8.08 | schematic core, extracted pairs |
-| band_flatness (dB) | 2 | 1.23 | 1.38 | 1.17 | schematic core, extracted pairs |
-| hold_droop (mV) | 3 | | | 0.25 | schematic core, extracted pairs |
-| test_mode_inl (mV) | 6 | 2.98 | 3.80 | 3.33 | schematic core, extracted pairs |
-| offset_a, offset_b (mV, 3 sigma) | 75 | 74.3, 75.3, not met | 66.3, 67.2 (29 samples), not met | | schematic core, extracted pairs, 30 samples |
-| cmfb_phase_margin (deg) | 55 | 76.7 | 87.9 | 67.0 | schematic core, extracted pairs |
-| power (mW) | 9 | 3.20 | | | schematic core, extracted pairs, sequencer gates on transistors |
-| held_noise, stretch (mV) | 1 | 0.59 | 0.51 | 0.68 | schematic, estimate from .noise |
+| full_scale_typical (mV) | 270 to 330 | 282.4 | | | extracted core |
+| full_scale (mV) | 210 to 390 | 282.4 | 226.9 | 306.6 | extracted core |
+| square_law (%) | 10 | 2.29 | 3.47 | 0.53 | extracted core |
+| square_law_12mv, stretch (%) | 10 | 2.60 | 3.96 | 0.60 | extracted core |
+| band_flatness (dB) | 2 | 1.78 | 1.97 | 1.72 | extracted core |
+| hold_droop (mV) | 3 | | | 0.32 | extracted core |
+| test_mode_inl (mV) | 6 | 0.64 | 0.46 | 1.62 | extracted core |
+| offset_a, offset_b (mV, 3 sigma) | 75 | 56.1, 56.7 | 50.0, 50.3 | | extracted core, 30 samples |
+| cmfb_phase_margin (deg) | 55 | 71.4 | 82.7 | 60.6 | extracted core |
+| power (mW) | 9 | 3.19 | | | extracted core, sequencer gates on transistors |
+| held_noise, stretch (mV) | 1 | 0.60 | 0.52 | 0.69 | extracted core, estimate from .noise |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | | RTL in Icarus |
 | model_agreement, flow rows | | not built | | | |
 
-The offset rows have no figure in the report, because one sample at ss (25) found no operating point. The figures above are the magnitude of the mean plus three sigma of the samples that ran, taken from the run logs of that CI run.
+The offset figures are the larger of |mean - 3 sigma| and |mean + 3 sigma| over the 30 samples of each corner, from the run logs. The extraction leaves out the well junctions of the Gm cell's CMFB followers (pending row isolbox_well); with a hand estimate of them the Gm cell's design note reads 57.8 degrees at ff.
 
 The project holds rows of its own, each listed in signoff/channel.toml. Those on the stream bench hold a memory or start-up effect to 0.3 mV, a tenth of a 25 mV reading:
 
 | Row | tt | ss | ff |
 |---|---|---|---|
-| memory_same_output (mV) | 0.08 | -0.43, not met | 0.00 |
-| zero_after_full (mV) | 0.08 | -0.40, not met | 0.01 |
-| carry_previous_window (mV) | 0.09 | 0.10 | 0.10 |
-| zero_before_other_full (mV) | 0.03 | 0.85, not met | -0.09 |
-| first_reading (mV) | -0.01 | -0.22 | 0.11 |
-| reading_after_reset (mV, reset bench) | 2.07, not met | 0.94, not met | 2.73, not met |
+| memory_same_output (mV) | 0.09 | -0.38, not met | 0.00 |
+| zero_after_full (mV) | 0.09 | -0.38, not met | 0.00 |
+| carry_previous_window (mV) | 0.10 | 0.13 | -0.01 |
+| zero_before_other_full (mV) | 0.05 | 0.63, not met | -0.07 |
+| first_reading (mV) | 0.05 | 0.06 | 0.06 |
+| reading_after_reset (mV, reset bench) | 0.92, not met | 1.56, not met | 1.77, not met |
 
-The dynamic-range bench ends with a 300 mV burst, whose held output is at least full scale plus 75 mV (row over_full_scale: 109.6, 98.5 and 109.5 mV above full scale at tt, ss and ff), and rows hold every headroom margin at zero or more through it:
+The dynamic-range bench ends with a 295 mV burst, whose held output is at least full scale plus 75 mV (row over_full_scale: 109.4, 87.0 and 113.1 mV above full scale at tt, ss and ff), and rows hold every headroom margin at zero or more through it:
 
 | Margin (mV) | tt | ss | ff |
 |---|---|---|---|
-| Gm input pair | 8.3 | 7.5 | -4.1, not met |
-| Gm NMOS cascodes | 13.1 | 96.3 | -31.0, not met |
-| Gm PMOS cascodes | -7.3, not met | -42.0, not met | 39.0 |
-| Gm PMOS loads | 13.2 | 3.0 | 10.9 |
-| buffer sinks | 5.5 | -27.7, not met | 54.4 |
-| squarer triode quad (Vdsat - Vds) | -144.0, not met | -168.8, not met | -120.0, not met |
+| Gm input pair | 5.9 | 15.5 | -5.3, not met |
+| Gm NMOS cascodes | 12.5 | 126.4 | -43.4, not met |
+| Gm PMOS cascodes | -6.9, not met | -18.9, not met | 28.1 |
+| Gm PMOS loads | 12.5 | 9.6 | 13.2 |
+| buffer sinks | 5.7 | -16.6, not met | 49.0 |
+| squarer triode quad (Vdsat - Vds) | 41.9 | 43.9 | 49.2 |
 
-The capacitor pair's own configuration passes DRC with no error, LVS with 26 devices and 13 ports matched, its row hold_leakage (0.017 mV at most over 27.5 ns, limit 0.5 mV, extracted) and its layout fault.
+Each drawn block has its own configuration, which passes DRC with no error and LVS with a match, and one row on the block alone:
 
+| Block | Row | tt | ss | ff | Limit |
+|---|---|---|---|---|---|
+| capacitor pair | hold_leakage (mV) | 0.002 | 0.015 | 0.017 | 0.5 |
+| Gm cell | transconductance (uS) | 210.0 | 211.6 | 215.8 | 180 to 220 |
+| squarer | squarer_square_law (%) | 1.75 | 3.66 | 0.08 | 9.6 |
+
+![Layout of the squarer](doc/squarer_layout.png)
+![Layout of the Gm cell](doc/gm_cell_layout.png)
 ![Layout of the capacitor pair](doc/cap_pair_layout.png)
 
-The held outputs of the stream bench at tt, from `make stream` on commit 33d6999 (schematic core, extracted pairs):
+The held outputs of the stream bench at tt, from `make stream` on commit 33d6999 (schematic core, extracted pairs, before the squarer and the Gm cell were drawn):
 
 ![Held outputs of the stream bench at tt](doc/stream_tt.png)
 
 ## Use
 
-The main job runs the 33 Mb/s stream bench at tt (schematic core, extracted pairs) and plots both held outputs into doc/stream_tt.png:
+The main job runs the 33 Mb/s stream bench at tt (extracted core) and plots both held outputs into doc/stream_tt.png:
 
 ```
 make stream
@@ -89,10 +97,10 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, KLayout (its b
 | Folder | Content |
 |---|---|
 | circuit/ | the blocks as SPICE subcircuits, and channel.spice, which joins them |
-| layout/ | KLayout scripts that draw the capacitor pair from the kit's device cells (`make gds`), and the script that renders its picture |
+| layout/ | KLayout scripts that draw the squarer, the Gm cell and the capacitor pair from the kit's device cells (`make gds`), and the script that renders their pictures |
 | rtl/ | the sequencer and its cosimulation wrapper |
 | bench/ | ngspice decks and command benches |
 | measure/ | the code that computes every figure from ngspice's waveforms |
 | tests/ | unit tests, sequencer testbenches, planted faults, and in tests/cases/crossed the configuration of the crossed corners, run by hand |
-| signoff/ | the sign-off configurations (channel.toml for the channel, cap_pair.toml for the drawn pair), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (channel.toml for the channel, and squarer.toml, gm_cell.toml and cap_pair.toml for the drawn blocks), the locked limits and the pending list |
 | doc/ | design review, design notes, plots |
