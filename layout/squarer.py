@@ -544,23 +544,23 @@ def side_cell(side, p):
             land(sw, net["ch"], cold.center().x, cold.center().y)
 
     # divider on two lines above Rf
-    kind, w, l1 = RESISTORS["R1" + p]
-    y1 = Y_CF_TOP + 1.0
-    x_r1 = side * (X_SIDE + 0.5) - (l1 if side < 0 else 0)
-    r1 = resistor("R1" + p, x_r1, y1 - w / 2, rotate=True)
-    far, near = (r1[1], r1[0]) if side < 0 else (r1[0], r1[1])
-    label("Metal1", "t" + p, far.center().x, far.center().y)
-    via1(near.center().x, near.center().y)
-    land(sw, net["tap"], near.center().x, near.center().y)
-    kind, w, l2 = RESISTORS["R2" + p]
-    y2 = y1 + 2.0
-    x_r2 = side * (X_SIDE + 0.5) - (l2 if side < 0 else 0)
-    r2 = resistor("R2" + p, x_r2, y2 - w / 2, rotate=True)
-    far, near = (r2[0], r2[1]) if side < 0 else (r2[1], r2[0])
-    via1(near.center().x, near.center().y)
-    land(sw, net["x"], near.center().x, near.center().y)
-    via1(far.center().x, far.center().y)
-    land(sw, net["tap"], far.center().x, far.center().y)
+    def divider_line(name, y):
+        """One resistor of the divider along x; its ends as (toward the core, outward)."""
+        kind, w, l = RESISTORS[name]
+        x = side * (X_SIDE + 0.5) - (l if side < 0 else 0)
+        ends = resistor(name, x, y - w / 2, rotate=True)
+        return (ends[1], ends[0]) if side < 0 else (ends[0], ends[1])
+
+    def drop(end, name):
+        via1(end.center().x, end.center().y)
+        land(sw, net[name], end.center().x, end.center().y)
+
+    inner, outer = divider_line("R1" + p, Y_CF_TOP + 1.0)
+    label("Metal1", "t" + p, inner.center().x, inner.center().y)
+    drop(outer, "tap")
+    inner, outer = divider_line("R2" + p, Y_CF_TOP + 3.0)
+    drop(inner, "x")
+    drop(outer, "tap")
     return y_ptap, y_ntap, x1, x2
 
 
