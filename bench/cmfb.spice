@@ -69,18 +69,7 @@ Cobn obn 0 1p
 * HEADROOM PROBES
 * copies of the devices that follow their nodes, so that a drawn Gm cell can be probed too
 .include $ROOT/bench/include/probes.inc
-Xpin0 gd1 inp xgm.s1 margin_nprobe w=10u l=0.13u ng=2
-Xpin1 gd2 inn xgm.s2 margin_nprobe w=10u l=0.13u ng=2
-Xpnc0 gn vcn gd1 margin_nprobe w=60u l=0.3u ng=6
-Xpnc1 gp vcn gd2 margin_nprobe w=60u l=0.3u ng=6
-Xppc0 gn vcp xgm.u1 vdd margin_pprobe w=120u l=0.3u ng=12
-Xppc1 gp vcp xgm.u2 vdd margin_pprobe w=120u l=0.3u ng=12
-Xpld0 xgm.u1 vbp vdd vdd margin_pprobe w=450u l=1.67u ng=45
-Xpld1 xgm.u2 vbp vdd vdd margin_pprobe w=450u l=1.67u ng=45
-Xpsk0 oap vbn 0 margin_nprobe w=120u l=2u ng=12
-Xpsk1 oan vbn 0 margin_nprobe w=120u l=2u ng=12
-Xpsk2 obp vbn 0 margin_nprobe w=120u l=2u ng=12
-Xpsk3 obn vbn 0 margin_nprobe w=120u l=2u ng=12
+Xmp inp inn gd1 gd2 xgm.s1 xgm.s2 gp gn vcn vcp xgm.u1 xgm.u2 vbp vbn oap oan obp obn vdd margin_probes
 
 * The operating point starts from VCMO, and a shunt of 1 Tohm keeps the Newton iteration from
 * failing at ss when the Gm outputs have no DC path.
@@ -94,18 +83,18 @@ set wr_vecnames
 
 * HEADROOM AT ZERO INPUT
 op
-let in1 = (@n.xpin0.xm.nsg13_lv_nmos[vds] - @n.xpin0.xm.nsg13_lv_nmos[vdss])*1000
-let in2 = (@n.xpin1.xm.nsg13_lv_nmos[vds] - @n.xpin1.xm.nsg13_lv_nmos[vdss])*1000
-let nc1 = (@n.xpnc0.xm.nsg13_lv_nmos[vds] - @n.xpnc0.xm.nsg13_lv_nmos[vdss])*1000
-let nc2 = (@n.xpnc1.xm.nsg13_lv_nmos[vds] - @n.xpnc1.xm.nsg13_lv_nmos[vdss])*1000
-let pc1 = (abs(@n.xppc0.xm.nsg13_lv_pmos[vds]) - @n.xppc0.xm.nsg13_lv_pmos[vdss])*1000
-let pc2 = (abs(@n.xppc1.xm.nsg13_lv_pmos[vds]) - @n.xppc1.xm.nsg13_lv_pmos[vdss])*1000
-let ld1 = (abs(@n.xpld0.xm.nsg13_lv_pmos[vds]) - @n.xpld0.xm.nsg13_lv_pmos[vdss])*1000
-let ld2 = (abs(@n.xpld1.xm.nsg13_lv_pmos[vds]) - @n.xpld1.xm.nsg13_lv_pmos[vdss])*1000
-let sk1 = (@n.xpsk0.xm.nsg13_lv_nmos[vds] - @n.xpsk0.xm.nsg13_lv_nmos[vdss])*1000
-let sk2 = (@n.xpsk1.xm.nsg13_lv_nmos[vds] - @n.xpsk1.xm.nsg13_lv_nmos[vdss])*1000
-let sk3 = (@n.xpsk2.xm.nsg13_lv_nmos[vds] - @n.xpsk2.xm.nsg13_lv_nmos[vdss])*1000
-let sk4 = (@n.xpsk3.xm.nsg13_lv_nmos[vds] - @n.xpsk3.xm.nsg13_lv_nmos[vdss])*1000
+let in1 = (@n.xmp.xpin0.xm.nsg13_lv_nmos[vds] - @n.xmp.xpin0.xm.nsg13_lv_nmos[vdss])*1000
+let in2 = (@n.xmp.xpin1.xm.nsg13_lv_nmos[vds] - @n.xmp.xpin1.xm.nsg13_lv_nmos[vdss])*1000
+let nc1 = (@n.xmp.xpnc0.xm.nsg13_lv_nmos[vds] - @n.xmp.xpnc0.xm.nsg13_lv_nmos[vdss])*1000
+let nc2 = (@n.xmp.xpnc1.xm.nsg13_lv_nmos[vds] - @n.xmp.xpnc1.xm.nsg13_lv_nmos[vdss])*1000
+let pc1 = (abs(@n.xmp.xppc0.xm.nsg13_lv_pmos[vds]) - @n.xmp.xppc0.xm.nsg13_lv_pmos[vdss])*1000
+let pc2 = (abs(@n.xmp.xppc1.xm.nsg13_lv_pmos[vds]) - @n.xmp.xppc1.xm.nsg13_lv_pmos[vdss])*1000
+let ld1 = (abs(@n.xmp.xpld0.xm.nsg13_lv_pmos[vds]) - @n.xmp.xpld0.xm.nsg13_lv_pmos[vdss])*1000
+let ld2 = (abs(@n.xmp.xpld1.xm.nsg13_lv_pmos[vds]) - @n.xmp.xpld1.xm.nsg13_lv_pmos[vdss])*1000
+let sk1 = (@n.xmp.xpsk0.xm.nsg13_lv_nmos[vds] - @n.xmp.xpsk0.xm.nsg13_lv_nmos[vdss])*1000
+let sk2 = (@n.xmp.xpsk1.xm.nsg13_lv_nmos[vds] - @n.xmp.xpsk1.xm.nsg13_lv_nmos[vdss])*1000
+let sk3 = (@n.xmp.xpsk2.xm.nsg13_lv_nmos[vds] - @n.xmp.xpsk2.xm.nsg13_lv_nmos[vdss])*1000
+let sk4 = (@n.xmp.xpsk3.xm.nsg13_lv_nmos[vds] - @n.xmp.xpsk3.xm.nsg13_lv_nmos[vdss])*1000
 let input = in1
 if in2 < input
   let input = in2
