@@ -26,24 +26,38 @@ XMsyn chn testb y vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XMsynp chn test y vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * TEST MODE: COLD ENDS TO THE DIVIDER TAPS
-* Both quads take the same tap, so in test mode the followers lose their 0.2 V shift and the quad
-* runs as with one gate node. A shifted tap for the followers settled through 46 kohm into the
-* 2.4 pF coupling capacitor, too slowly for the tester's steps, and a stiffer one would load TP.
+* the follower quad takes its own taps, 0.2 V below the triode taps, as Y is below X
 XMstp cp test tapp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMstpp cp testb tapp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMstn cn test tapn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMstnp cn testb tapn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMsfp chp test tapp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMsfpp chp testb tapp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMsfn chn test tapn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMsfnp chn testb tapn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsfp chp test tapfp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsfpp chp testb tapfp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsfn chn test tapfn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsfnp chn testb tapfn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * TEST DIVIDER
 * tap = X + 0.9 (TP - X), the RF path's A_in |H_in| at 4 GHz
-XR1p tp tapp vss rppd w=1u l=3.6u
-XR2p tapp x vss rppd w=1u l=33u
-XR1n tn tapn vss rppd w=1u l=3.6u
-XR2n tapn x vss rppd w=1u l=33u
+* 4 um wide, so that what is left of the shift current moves the taps by under 1 mV
+XR1p tp tapp vss rppd w=4u l=3.6u
+XR2p tapp x vss rppd w=4u l=33u
+XR1n tn tapn vss rppd w=4u l=3.6u
+XR2n tapn x vss rppd w=4u l=33u
+
+* FOLLOWER TAP SHIFT
+* A copy of Y's network, on in test mode only. The PMOS returns the sink's current to the tap, so
+* only the difference of the two (3 uA at ss) reaches the divider and the tester, and none reaches
+* TP while the tester reads X outside test mode. The sinks are switched at their common source,
+* because a drain switch has too little drive at ss and a gate switch left 0.4 uA of leakage at ff.
+XRhp tapp tapfp vss rppd w=0.5u l=16.9u
+XRhn tapn tapfn vss rppd w=0.5u l=16.9u
+XMhp tapfp vbn hs vss sg13_lv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+XMhn tapfn vbn hs vss sg13_lv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+XMhs hs test vss vss sg13_lv_nmos w=80u l=0.13u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
+XMgp tapp gg vdd vdd sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMgn tapn gg vdd vdd sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMgs gg test pr vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMgo gg test vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * TRIODE QUAD
 * W 12 um per device for offset, as two instances of two 3 um fingers; L 0.13 um for bandwidth
