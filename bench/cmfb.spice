@@ -1,4 +1,5 @@
 * Gm cell common-mode loop gain in each switch state
+.include $ROOT/circuit/squarer.spice
 .include $ROOT/circuit/gm_cell.spice
 .include $ROOT/circuit/cap_pair.spice
 .include $ROOT/circuit/sf_buffer.spice
@@ -8,18 +9,28 @@
 * on_a: pair A integrating (window switch on, hold switch off)
 * on_d: dump pair connected
 * on_eq: equalizer on
-.param on_a=0 on_d=1 on_eq=0
+* test_mode: squarer in test mode, TP and TN driven by the tester
+* apart: 45 kohm across the Gm outputs, where the current of a full-scale input holds them about
+* as far apart as at the end of its window (about 340 mV)
+.param on_a=0 on_d=1 on_eq=0 test_mode=0 apart=0
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 20u
 Xbias ibias vbn vtn vbp vcp vcn vr vcmo vdd 0 bias
 
-* SQUARER OUTPUT AT ZERO SIGNAL
-Rsp vr inp 400
-Rsn vr inn 400
-Csp inp 0 300f
-Csn inn 0 300f
+* SQUARER
+* RF at rest through 100 ohm a side. TP and TN are open except in test mode, where the tester drives
+* them from 50 ohm at the X that it read in normal mode plus and minus half of 177 mV.
+Xsq rfp rfn tp tn inp inn x vr vbn tst tstb vdd 0 squarer
+Rrfp rfp 0 100
+Rrfn rfn 0 100
+Vtst tst 0 {test_mode*vdd}
+Vtstb tstb 0 {(1-test_mode)*vdd}
+Vtp tpd 0 dc 0.7
+Vtn tnd 0 dc 0.7
+Rtp tpd tp {50+(1-test_mode)*1e12}
+Rtn tnd tn {50+(1-test_mode)*1e12}
 
 * GM CELL, LOOP BROKEN AT THE SENSE GATES AND AT THE REFERENCE GATE
 * The inductors close both paths at DC. The same test voltage goes into both sense gates, so only
@@ -48,6 +59,10 @@ Vra ra 0 {(1-on_a)*vdd}
 Vrab rab 0 {on_a*vdd}
 Vwd wd 0 {on_d*vdd}
 Vwdb wdb 0 {(1-on_d)*vdd}
+
+* GM OUTPUTS APART
+* passes no common-mode current
+Rapart gp gn {45k+(1-apart)*1e12}
 
 * EQUALIZER ACROSS THE GM OUTPUTS
 XEQN gp eq gn 0 sg13_lv_nmos w=24u l=0.3u ng=4 as=5.22p ad=3.48p ps=37.74u pd=25.16u
@@ -82,7 +97,12 @@ set wr_singlescale
 set wr_vecnames
 
 * HEADROOM AT ZERO INPUT
+* the tester's reading of X, with TP and TN open outside test mode
 op
+let tp_level = v(tp) + 0.0885
+let tn_level = v(tp) - 0.0885
+set tp_dc = "$&tp_level"
+set tn_dc = "$&tn_level"
 let in1 = (@n.xmp.xpin0.xm.nsg13_lv_nmos[vds] - @n.xmp.xpin0.xm.nsg13_lv_nmos[vdss])*1000
 let in2 = (@n.xmp.xpin1.xm.nsg13_lv_nmos[vds] - @n.xmp.xpin1.xm.nsg13_lv_nmos[vdss])*1000
 let nc1 = (@n.xmp.xpnc0.xm.nsg13_lv_nmos[vds] - @n.xmp.xpnc0.xm.nsg13_lv_nmos[vdss])*1000
@@ -148,10 +168,37 @@ ac dec 40 10k 10g
 let loop = (2*v(vcmo)-v(gp)-v(gn))/(2*v(inj))
 wrdata cmfb_pair_a.txt loop
 
+* TEST MODE, 177 MV, DUMP PAIR
+alterparam on_a=0
+alterparam on_d=1
+alterparam test_mode=1
+reset
+alter vtp dc = $tp_dc
+alter vtn dc = $tn_dc
+ac dec 40 10k 10g
+let loop = (2*v(vcmo)-v(gp)-v(gn))/(2*v(inj))
+wrdata cmfb_test_dump.txt loop
+
+* TEST MODE, 177 MV, PAIR A AT THE END OF ITS WINDOW
+alterparam on_d=0
+alterparam on_a=1
+alterparam apart=1
+reset
+alter vtp dc = $tp_dc
+alter vtn dc = $tn_dc
+op
+let apart_mv = (v(gp)-v(gn))*1000
+echo "test_outputs_apart_mv = $&apart_mv"
+ac dec 40 10k 10g
+let loop = (2*v(vcmo)-v(gp)-v(gn))/(2*v(inj))
+wrdata cmfb_test_pair_a.txt loop
+
 * PHASE MARGINS
 shell PYTHONPATH=$ROOT python3 -m measure phase-margin cmfb_pair_a.txt --gain loop --name pm_pair_a_deg
 shell PYTHONPATH=$ROOT python3 -m measure phase-margin cmfb_dump.txt --gain loop --name pm_dump_deg
 shell PYTHONPATH=$ROOT python3 -m measure phase-margin cmfb_equalizer.txt --gain loop --name pm_equalizer_deg
-shell PYTHONPATH=$ROOT python3 -m measure phase-margin cmfb_pair_a.txt cmfb_dump.txt cmfb_equalizer.txt --gain loop --name phase_margin_deg
+shell PYTHONPATH=$ROOT python3 -m measure phase-margin cmfb_test_dump.txt --gain loop --name pm_test_dump_deg
+shell PYTHONPATH=$ROOT python3 -m measure phase-margin cmfb_test_pair_a.txt --gain loop --name pm_test_pair_a_deg
+shell PYTHONPATH=$ROOT python3 -m measure phase-margin cmfb_pair_a.txt cmfb_dump.txt cmfb_equalizer.txt cmfb_test_dump.txt cmfb_test_pair_a.txt --gain loop --name phase_margin_deg
 .endc
 .end

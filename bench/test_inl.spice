@@ -3,14 +3,19 @@
 .include $ROOT/bench/include/sequencer_cosim.inc
 .include $ROOT/bench/include/pins.inc
 .include $ROOT/bench/include/fixture.inc
+.include $ROOT/bench/include/rf.inc
 
-* PINS: WSTART 0, SLEN 13, MODE 01; WLEN from the schedule below
+.param fr=4e9
+
+* PINS: WSTART 0, SLEN 13; MODE and WLEN from the schedule below
 * SLEN 13 is longer than the longest window, so no two windows abut and none gives up the
 * equalising gap: each window integrates for WLEN cycles (DR15), as the datasheet's test asks.
-Xpins ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 nc0 nc1 nc2 nc3 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 m0 m1 vdd 0
-+ pin_code wstart=0 wlen=12 slen=13 mode=1
+Xpins ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 nc0 nc1 nc2 nc3 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 nc4 m1 vdd 0
++ pin_code wstart=0 wlen=12 slen=13 mode=0
 
 * SCHEDULE
+* Test mode (MODE 01) from reset release to the end of frame 35, then the RF reference in normal
+* mode: frame 36 settles, frame 37 gives A's zero reading and frame 38 a 250 mV, 4 GHz burst on A.
 * A frame is 2S = 65 ns. The levels are 0, 88.5, 125.2, 153.3 and 177 mV, evenly spaced in input
 * squared. The input settles through Rb and Cc with a time constant of about 31 ns at tt and 45 ns
 * at ss, so each level after the first waits four frames (5.8 time constants at ss) before its four
@@ -83,18 +88,24 @@ Vwl3 dwl3 0 pwl(0 0
 + 2201.25n 0 2201.29n {vdd})
 Rwl3 dwl3 wl3 1k
 
+Vm0 dm0 0 pwl(0 {vdd} 2331.25n {vdd} 2331.29n 0)
+Rm0 dm0 m0 1k
+
 * LEVELS
+* back to zero once B's last test window has closed
 Vdin din 0 pwl(0 0
 + 275.25n 0 275.35n 0.0885
 + 795.25n 0.0885 795.35n 0.1252
 + 1315.25n 0.1252 1315.35n 0.1533
-+ 1835.25n 0.1533 1835.35n 0.177)
++ 1835.25n 0.1533 1835.35n 0.177
++ 2356.25n 0.177 2356.35n 0)
 
 * TESTER
-* the meter reads X at TP with TP and TN open, then TP and TN are driven at that reading plus and minus half the input
+* The meter reads X at TP with TP and TN open during reset, before test mode is entered, then TP
+* and TN are driven at that reading plus and minus half the input from 50 ohm sources.
 .model tester_switch sw vt=0.6 vh=0.05 ron=1 roff=1e12
-Vphase phase 0 pwl(0 {vdd} 12n {vdd} 12.04n 0)
-Vdrive drive 0 pwl(0 0 12.1n 0 12.14n {vdd})
+Vphase phase 0 pwl(0 {vdd} 4n {vdd} 4.04n 0)
+Vdrive drive 0 pwl(0 0 4.1n 0 4.14n {vdd})
 Eread read 0 tp 0 1
 Ssample read held phase 0 tester_switch
 Chold held 0 10p
@@ -102,18 +113,25 @@ Etp tpd 0 vol='v(held)+0.5*v(din)'
 Etn tnd 0 vol='v(held)-0.5*v(din)'
 Stp tpd tps drive 0 tester_switch
 Stn tnd tns drive 0 tester_switch
-Rtp tps tp 1k
-Rtn tns tn 1k
+Rtp tps tp 50
+Rtn tns tn 50
 
-* RF INPUT AT REST
-Rsp rfp 0 100
-Rsn rfn 0 100
+* RF INPUT
+* at rest until the burst, which fills A's window of frame 38
+Venv env 0 pwl(0 0 2486.25n 0 2486.35n 0.25 2516.25n 0.25 2516.35n 0)
+
+* BURST STEP
+* The pulse train's corners hold the step to 20 ps through the burst, as in the RF benches, while
+* the DC levels run at 250 ps.
+Vstep step 0 pulse(0 1 2486.2n 20p 20p 20p 80p 380)
+Rstep step 0 1k
 
 .control
 set num_threads=1
 option method=gear
+
 save outap outan outbp outbn wa wb xch.swa xch.swb tp held vdd
-tran 250p 2383.25n
+tran 250p 2545n
 
 * CLOSE TIMES OF THE MEASURED FRAMES
 * the first window (frame 0, WLEN 3) gives A's grid; frame f closes A's window at
@@ -133,6 +151,28 @@ set wr_singlescale
 set wr_vecnames
 wrdata test_inl.txt outap outan outbp outbn wa wb xch.swa xch.swb vdd
 shell PYTHONPATH=$ROOT python3 -m measure inl test_inl.txt --p outap outbp --n outan outbn --close $&ta --close $&tb --input $&vin --window $&twin --name inl_mv
+
+* TEST AND RF FULL SCALE
+* 177 mV over 30 ns (frame 35) less the zero reading at 30 ns (frame 3) on each output, the RF
+* burst of frame 38 less A's zero reading of frame 37, and their ratio. The RF readings are the
+* same means as the measurement code's held values.
+let ta_full = ta[19]
+let tb_full = tb[19]
+let ta_zero = ta[3]
+let tb_zero = tb[3]
+let ta_rf_zero = start + 65.0e-9*37 + 30e-9
+let ta_rf_full = start + 65.0e-9*38 + 30e-9
+shell PYTHONPATH=$ROOT python3 -m measure held test_inl.txt --p outap outbp --n outan outbn --close $&ta_full --close $&tb_full --zero $&ta_zero --zero $&tb_zero --name test_full_scale_mv
+let va = v(outap)-v(outan)
+let rf_zero_from = ta_rf_zero + 2.5e-9
+let rf_zero_to = ta_rf_zero + 27.5e-9
+let rf_full_from = ta_rf_full + 2.5e-9
+let rf_full_to = ta_rf_full + 27.5e-9
+meas tran rf_zero avg va from=$&rf_zero_from to=$&rf_zero_to
+meas tran rf_full avg va from=$&rf_full_from to=$&rf_full_to
+let rf_full_scale_mv = (rf_full - rf_zero)*1000
+echo "rf_full_scale_mv = $&rf_full_scale_mv"
+shell PYTHONPATH=$ROOT python3 -m measure held test_inl.txt --p outap outbp --n outan outbn --close $&ta_full --close $&tb_full --zero $&ta_zero --zero $&tb_zero --per $&rf_full_scale_mv --name test_gain
 
 * INTEGRATION TIME OF EACH WINDOW LENGTH
 * from the rise to the fall of the window switch's NMOS gate through vdd/2, on A in the frames

@@ -105,6 +105,10 @@ def run_held(args):
             held = held - held_value(waves.scale, positive, negative, zero)
         values += list(1e3 * held)
 
+    if args.per is not None:
+        if not args.per > 0:
+            raise MeasureError(f"--per must be a positive reading in mV, not {args.per:g}")
+        values = [value / args.per for value in values]
     show_all(args, values)
 
 
@@ -244,6 +248,8 @@ def parser():
     held = commands.add_parser("held", help="held values in mV")
     held.add_argument("file")
     add_output_options(held, zero=True)
+    held.add_argument("--per", type=number, metavar="MV",
+                      help="print each held value over this reference in mV, a plain ratio")
     names = held.add_mutually_exclusive_group(required=True)
     names.add_argument("--name", nargs="+", type=figure_name, help="one name, or one per reading")
     names.add_argument("--bare", action="store_true", help="print the values alone, one a line")

@@ -1,5 +1,6 @@
 import subprocess
 import sys
+from contextlib import nullcontext
 from pathlib import Path
 
 import numpy as np
@@ -64,6 +65,21 @@ def test_held_less_zero_reading_with_suffixes(tmp_path, capsys):
     assert main(["held", str(path), "--p", "outap", "--n", "outan", "--close", "80n", "--zero", "40n",
                  "--name", "full_scale_mv"]) == 0
     assert figures(capsys) == {"full_scale_mv": [280.0]}
+
+
+def test_held_over_a_reference(tmp_path, capsys):
+    path = held_file(tmp_path / "w.txt", {"outa": [0.02, 0.3], "outb": [0.01, 0.15]})
+    assert main(["held", str(path), "--p", "outap", "outbp", "--n", "outan", "outbn", "--close", "80n",
+                 "--zero", "40n", "--per", "140", "--name", "gain"]) == 0
+    assert figures(capsys) == {"gain": [2.0, 1.0]}
+
+
+@pytest.mark.parametrize("reference", ["0", "-280", "abc"])
+def test_held_reference_must_be_a_positive_reading(tmp_path, reference):
+    path = held_file(tmp_path / "w.txt", {"outa": [0.02, 0.3]})
+    with pytest.raises(SystemExit) if reference == "abc" else nullcontext():
+        assert main(["held", str(path), "--p", "outap", "--n", "outan", "--close", "80n",
+                     "--per", reference, "--name", "gain"]) == 1
 
 
 def test_held_bare(tmp_path, capsys):
