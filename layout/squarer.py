@@ -22,6 +22,10 @@ SIZES = {
     "Mp0": ("pmos", 20, 0.5, 2), "Mpr": ("pmos", 20, 0.5, 2),
     "My": ("nmos", 40, 2, 4), "Myr": ("nmos", 40, 2, 4),            # follower bias
     "Myd": ("pmos", 10, 2, 1), "Myx": ("pmos", 10, 2, 1),
+    "Mhp": ("nmos", 40, 2, 4), "Mhn": ("nmos", 40, 2, 4),           # follower tap shift
+    "Mhs": ("nmos", 80, 0.13, 8),
+    "Mgp": ("pmos", 10, 2, 1), "Mgn": ("pmos", 10, 2, 1),
+    "Mgs": ("nmos", 1, 0.13, 1), "Mgo": ("pmos", 1, 0.13, 1),
     "Ml1a": ("pmos", 40, 0.5, 4), "Ml1b": ("pmos", 40, 0.5, 4),     # loads
     "Ml1c": ("pmos", 40, 0.5, 4), "Ml1d": ("pmos", 30, 0.5, 3),
     "Ml2a": ("pmos", 40, 0.5, 4), "Ml2b": ("pmos", 40, 0.5, 4),
@@ -38,9 +42,10 @@ for p in "pn":
 RESISTORS = {
     "Rbp": ("rppd", 0.5, 11), "Rbn": ("rppd", 0.5, 11),             # gate bias
     "Rfp": ("rppd", 0.5, 11), "Rfn": ("rppd", 0.5, 11),
-    "R1p": ("rppd", 1, 3.6), "R1n": ("rppd", 1, 3.6),               # test divider
-    "R2p": ("rppd", 1, 33), "R2n": ("rppd", 1, 33),
+    "R1p": ("rppd", 4, 3.6), "R1n": ("rppd", 4, 3.6),               # test divider
+    "R2p": ("rppd", 4, 33), "R2n": ("rppd", 4, 33),
     "Ry": ("rppd", 0.5, 16.9),                                      # follower bias
+    "Rhp": ("rppd", 0.5, 16.9), "Rhn": ("rppd", 0.5, 16.9),         # follower tap shift
     "RLp": ("rppd", 8, 3.96), "RLn": ("rppd", 8, 3.96),             # loads to VR
     "RSp": ("rsil", 0.5, 29), "RSn": ("rsil", 0.5, 29),
 }
@@ -63,6 +68,9 @@ NETS = {
     "Mp0": ("pg", "vdd", "pg"), "Mpr": ("pg", "vdd", "x"),
     "My": ("vbn", "vss", "y"), "Myr": ("vbn", "vss", "pr"),
     "Myd": ("pr", "vdd", "pr"), "Myx": ("pr", "vdd", "x"),
+    "Mhp": ("vbn", "hs", "tapfp"), "Mhn": ("vbn", "hs", "tapfn"), "Mhs": ("test", "vss", "hs"),
+    "Mgp": ("gg", "vdd", "tapp"), "Mgn": ("gg", "vdd", "tapn"),
+    "Mgs": ("test", "pr", "gg"), "Mgo": ("test", "vdd", "gg"),
     "Ml1a": ("pg", "vdd", "outp"), "Ml1b": ("pg", "vdd", "outp"),
     "Ml1c": ("pg", "vdd", "outp"), "Ml1d": ("pg", "vdd", "outp"),
     "Ml2a": ("pg", "vdd", "outn"), "Ml2b": ("pg", "vdd", "outn"),
@@ -71,9 +79,9 @@ NETS = {
 for p in "pn":
     NETS.update({
         "Msx" + p: ("testb", "x", "c" + p), "Mst" + p: ("test", "tap" + p, "c" + p),
-        "Msy" + p: ("testb", "y", "ch" + p), "Msf" + p: ("test", "tap" + p, "ch" + p),
+        "Msy" + p: ("testb", "y", "ch" + p), "Msf" + p: ("test", "tapf" + p, "ch" + p),
         "Msx" + p + "p": ("test", "x", "c" + p), "Mst" + p + "p": ("testb", "tap" + p, "c" + p),
-        "Msy" + p + "p": ("test", "y", "ch" + p), "Msf" + p + "p": ("testb", "tap" + p, "ch" + p),
+        "Msy" + p + "p": ("test", "y", "ch" + p), "Msf" + p + "p": ("testb", "tapf" + p, "ch" + p),
     })
 
 # PLACEMENT
@@ -83,9 +91,9 @@ QUAD = ["D", "1a", "2a", "3a", "4a", "4b", "3b", "2b", "1b", "D"]
 TRIODE = {"1": "M1", "2": "M2", "3": "M3", "4": "M4"}
 FOLLOWER = {"1": "M5", "2": "M6", "3": "M7", "4": "M8"}
 QUAD_GAP = 1.0
-LOADS = ["Myd", "Mpr", "Ml1a", "Ml2a", "Ml1b", "Ml2b", "Ml2c", "Ml1c", "Ml2d", "Ml1d", "Mp0", "Myx"]  # both centroids at the middle
+LOADS = ["Mgp", "Myd", "Mpr", "Ml1a", "Ml2a", "Ml1b", "Ml2b", "Ml2c", "Ml1c", "Ml2d", "Ml1d", "Mp0", "Myx", "Mgn"]  # both centroids at the middle
 LOAD_GAP = 0.9
-REFERENCE = ["Mn0a", "My", "Mr1", "Mr2", "Myr", "Mn0b"]
+REFERENCE = ["Mn0a", "Mhp", "My", "Mhn", "Mr1", "Mr2", "Mhs", "Myr", "Mn0b"]   # Mhp and Mhn flank My
 REFERENCE_GAP = 1.2
 
 # TRACKS
@@ -99,10 +107,14 @@ SUPPLY = 1.0            # width of the Metal4 supply columns, about 1 mA each
 BAND_LOW = ["vss:low", "gn", "gp"]
 BAND_CHANNEL = ["s1", "s2", "s3", "s4", "vss:middle", "outn", "outp"]
 BAND_HIGH = ["hn", "hp", "vss:high"]
-BAND_LOAD = ["y", "pr", "pg", "x", "vdd:shield", "outp", "outn"]
-BAND_GATES = ["pg", "pr", "x", "y", "vbn", "test", "testb"]
-BAND_REFERENCE = ["pg", "sr", "x", "y", "pr"]
-BAND_SWITCH = ["x", "tap", "c", "ch", "y"]           # mode-switch cells, reversed in the PMOS band
+BAND_LOAD = ["y", "pr", "pg", "x", "vdd:shield", "outp", "outn", "tap"]
+BAND_GATES = ["pg", "pr", "gg", "x", "y", "vbn", "test", "testb"]
+BAND_REFERENCE = ["pg", "sr", "x", "y", "pr", "hs", "tapf"]
+# mode-switch cells; the PMOS band is reversed
+BAND_SWITCH = ["pr", "gg", "x", "tap", "c", "tapf", "ch", "y"]
+BAND_SWITCH_P = ["gg", "x", "tap", "c", "tapf", "ch", "y"]
+# a slot that holds the p net on the left and the n net on the right
+SPLIT = {"load": "tap", "reference": "tapf"}
 
 L = {name: (num, dt) for name, num, dt in [
     ("Activ", 1, 0), ("GatPoly", 5, 0), ("Cont", 6, 0), ("NWell", 31, 0),
@@ -183,7 +195,8 @@ def stub(layer, x, y1, y2, net, w=None):
     w = w or (STUB if layer == "Metal2" else TRACK)
     y1, y2 = min(y1, y2), max(y1, y2)
     if (y2 - y1) * w < 0.15:
-        y1, y2 = (y1 + y2) / 2 - 0.3, (y1 + y2) / 2 + 0.3
+        middle = round((y1 + y2) / 2 / 0.005) * 0.005
+        y1, y2 = middle - 0.3, middle + 0.3
     for other in STUBS[layer]:
         ox, oy1, oy2, onet, ow = other
         if onet.split(":")[0] != net.split(":")[0] and abs(ox - x) < (w + ow) / 2 + 0.22 and y1 < oy2 + 0.22 and oy1 < y2 + 0.22:
@@ -199,7 +212,8 @@ TRACKS = {}
 
 def band(name, nets, y0, pitch=PITCH):
     for k, net in enumerate(nets):
-        TRACKS[name, net] = {"y": y0 + k * pitch, "xs": []}
+        for part in ([net + "p", net + "n"] if SPLIT.get(name) == net else [net]):
+            TRACKS[name, part] = {"y": y0 + k * pitch, "xs": []}
     return y0 + (len(nets) - 1) * pitch
 
 
@@ -426,7 +440,7 @@ widths = [width_of(name) for name in LOADS]
 row_w = sum(widths) + LOAD_GAP * (len(LOADS) - 1)
 ref_widths = [width_of(name) for name in REFERENCE]
 ref_w = sum(ref_widths) + REFERENCE_GAP * (len(REFERENCE) - 1)
-row_half = max(row_w, ref_w) / 2 + 0.5
+ref_half = ref_w / 2 + 0.5
 Y_NTAP = Y_LOAD_TOP + 0.7
 Y_P = Y_NTAP + 1.0 + 0.7                         # PMOS actives, drain side
 Y_P_TOP = Y_P + SIZES["Ml1a"][1] / SIZES["Ml1a"][3]
@@ -435,8 +449,8 @@ x = -row_w / 2
 for name, width in zip(LOADS, widths):
     mos(name, x, Y_P_TOP, +1, "load", ("vdd", Y_NTAP + 0.5), "gates")
     x += width + LOAD_GAP
-X_COLUMN = row_half + 0.9                        # x, y, pr and pg columns beside the rows
-X_VDD = X_COLUMN + 2.8
+X_VDD = row_w / 2 + 0.6                          # vdd columns at the ends of the ntap
+X_COLUMN = X_VDD - 2.8                           # x, y, pr and pg columns, over Mgp and Mgn
 tap_row("ntap1", -X_VDD - 0.5, X_VDD + 0.5, Y_NTAP, "vdd", text=True)
 box("NWell", -X_VDD - 0.8, Y_NTAP - 0.3, X_VDD + 0.8, Y_P_TOP + 0.4)
 
@@ -465,7 +479,7 @@ x = -ref_w / 2
 for name, width in zip(REFERENCE, ref_widths):
     mos(name, x, Y_R, -1, "reference", ("vss", Y_PTAP_TOP + 0.5), "gates")
     x += width + REFERENCE_GAP
-tap_row("ptap1", -row_half, row_half, Y_PTAP_TOP, "vss", text=True)
+tap_row("ptap1", -ref_half, ref_half, Y_PTAP_TOP, "vss", text=True)
 
 column("x", -X_COLUMN, ["load", "gates", "reference"])
 column("y", -X_COLUMN - 0.8, ["load", "gates", "reference"])
@@ -487,39 +501,60 @@ for side in (-1, 1):
 # MODE SWITCHES, GATE BIAS AND TEST DIVIDER
 # One cell above each pair of capacitors, p side on the left. Its gate tracks are those of the
 # load row's gate band, carried out to both sides.
-X_SIDE = X_VDD + 1.5                             # inner end of each cell
+# The cells stand clear of the reference row, which is the wider one, while the divider lines
+# start next to the load row's NWell.
+X_SIDE = ref_half + 1.0                          # inner end of each cell
+X_DIVIDER = X_VDD + 2.0
 
 
 def side_cell(side, p):
-    net = {"c": "c" + p, "ch": "ch" + p, "tap": "tap" + p, "x": "x", "y": "y"}
+    net = {"c": "c" + p, "ch": "ch" + p, "tap": "tap" + p, "tapf": "tapf" + p, "x": "x", "y": "y", "gg": "gg", "pr": "pr"}
     sw, swp = "sw" + p, "swp" + p
 
     def at(u):
         return side * (X_SIDE + u)
 
-    # NMOS row under the gate tracks, PMOS row above them
+    # NMOS row under the gate tracks, PMOS row above them. The NMOS band stays below the whole
+    # gate band, whose tracks run out to the same columns.
     y_n = TRACKS["gates", "test"]["y"] - 1.2     # NMOS active top
-    y_n0 = y_n - 2.0
-    y_band = y_n0 - 0.7 - (len(BAND_SWITCH) - 1) * PITCH
+    y_band = TRACKS["gates", BAND_GATES[0]]["y"] - len(BAND_SWITCH) * PITCH
     band(sw, [net[k] for k in BAND_SWITCH], y_band)
     y_ptap = y_band - 0.7 - 1.0
     y_p = TRACKS["gates", "testb"]["y"] + 1.2    # PMOS active bottom
     y_p1 = y_p + 2.0
-    y_bandp = band(swp, [net[k] for k in reversed(BAND_SWITCH)], y_p1 + 0.7)
+    y_bandp = band(swp, [net[k] for k in reversed(BAND_SWITCH_P)], y_p1 + 0.7)
     y_ntap = y_bandp + 0.7
     for name, u in (("Msx", 2), ("Mst", 5), ("Msy", 11), ("Msf", 14)):
         mos(name + p, at(u), y_n, +1, sw, None, "gates")
     for name, u in (("Msx", 2), ("Mst", 5), ("Msy", 11), ("Msf", 14)):
         mos(name + p + "p", at(u + 1.2), y_p, -1, swp, None, "gates")
-    x1, x2 = sorted((at(0.5), at(19.7)))
+    x1, x2 = sorted((at(0.5), at(20.5)))
     tap_row("ptap1", x1, x2, y_ptap, "vss")
     tap_row("ntap1", x1, x2, y_ntap, "vdd")
     box("NWell", x1 - 0.3, y_p - 0.5, x2 + 0.3, y_ntap + 1.3)
-    # joins between the two switch bands
+
+    # joins between the two switch bands, and out to the load and reference bands
     column(net["ch"], at(17.5), [sw, swp])
-    column(net["tap"], at(18.3), [sw, swp])
+    column(net["tap"], at(18.3), ["load", sw, swp])
+    column(net["tapf"], at(19.1), [sw, swp, "reference"])
     column("x", -X_COLUMN if side < 0 else X_COLUMN + 0.8, ["reference", sw, swp])
     column("y", -X_COLUMN - 0.8 if side < 0 else X_COLUMN + 1.6, ["reference", sw, swp])
+
+    # gate of the PMOS returns, switched between pr and vdd in the p cell's gap
+    if p == "p":
+        mos("Mgs", at(8), y_n, +1, sw, None, "gates")
+        mos("Mgo", at(9.2), y_p, -1, swp, ("vdd", y_ntap + 0.5), "gates")
+        column("gg", at(10.4), [sw, "gates", swp])
+        column("pr", -X_COLUMN - 1.6, [sw])
+
+    # Rh upright past the cell's outer end, from the tap in the NMOS band to the follower tap in
+    # the PMOS band
+    kind, w, l = RESISTORS["Rh" + p]
+    bottom, top_pad = resistor("Rh" + p, at(22.0) - (w if side < 0 else 0), y_band + 0.5)
+    via1(bottom.center().x, bottom.center().y)
+    land(sw, net["tap"], bottom.center().x, bottom.center().y)
+    via1(top_pad.center().x, top_pad.center().y)
+    land(swp, net["tapf"], top_pad.center().x, top_pad.center().y)
 
     # Rb in the gap between the plates and Rf above Cf, drawn alike: the hot end drops to its
     # plate, the cold end sits past the plates' outer edge
@@ -543,11 +578,11 @@ def side_cell(side, p):
             via1(cold.center().x, cold.center().y)
             land(sw, net["ch"], cold.center().x, cold.center().y)
 
-    # divider on two lines above Rf
+    # divider on two lines above Rf, R1 level with Rf's bottom edge
     def divider_line(name, y):
         """One resistor of the divider along x; its ends as (toward the core, outward)."""
         kind, w, l = RESISTORS[name]
-        x = side * (X_SIDE + 0.5) - (l if side < 0 else 0)
+        x = side * X_DIVIDER - (l if side < 0 else 0)
         ends = resistor(name, x, y - w / 2, rotate=True)
         return (ends[1], ends[0]) if side < 0 else (ends[0], ends[1])
 
@@ -555,10 +590,12 @@ def side_cell(side, p):
         via1(end.center().x, end.center().y)
         land(sw, net[name], end.center().x, end.center().y)
 
-    inner, outer = divider_line("R1" + p, Y_CF_TOP + 1.0)
+    kind, w, l = RESISTORS["R1" + p]
+    y_r1 = Y_CF_TOP + 0.75 + w / 2
+    inner, outer = divider_line("R1" + p, y_r1)
     label("Metal1", "t" + p, inner.center().x, inner.center().y)
     drop(outer, "tap")
-    inner, outer = divider_line("R2" + p, Y_CF_TOP + 3.0)
+    inner, outer = divider_line("R2" + p, y_r1 + w + 1.0)
     drop(inner, "x")
     drop(outer, "tap")
     return y_ptap, y_ntap, x1, x2
@@ -575,7 +612,7 @@ Y_VDD = Y_VSS + 2.5
 x_rail = X_PLATE + 3.5
 box("Metal5", -x_rail, Y_VSS - 1.0, x_rail, Y_VSS + 1.0)
 box("Metal5", -x_rail, Y_VDD - 1.0, x_rail, Y_VDD + 1.0)
-for x in (-row_half + 1.0, 0.0, row_half - 1.0):
+for x in (-ref_half + 1.0, 0.0, ref_half - 1.0):
     stack(x, Y_PTAP_TOP + 0.5, 1, 4, 2)
     stub("Metal4", x, Y_PTAP_TOP + 0.5, Y_VSS, "vss", SUPPLY)
     stack(x, Y_VSS, 4, 5, 2)
@@ -596,6 +633,11 @@ for y_ptap, y_ntap, x1, x2 in cells:
 
 # PORTS
 for net, band_name in (("outp", "load"), ("outn", "load"), ("x", "reference"), ("vbn", "gates"), ("vr", "resistors")):
+    label("Metal3", net, min(TRACKS[band_name, net]["xs"]) + 0.1, TRACKS[band_name, net]["y"])
+
+# TEST NODES
+# labelled for the benches' probes
+for net, band_name in (("tapp", "load"), ("tapn", "load"), ("tapfp", "reference"), ("tapfn", "reference"), ("hs", "reference")):
     label("Metal3", net, min(TRACKS[band_name, net]["xs"]) + 0.1, TRACKS[band_name, net]["y"])
 
 out = os.path.join("build", "gds", "squarer.gds")
