@@ -1634,21 +1634,28 @@ to the end of its track. The central column holds, from the bottom up:
 - the upper gate band (hn, hp) over the follower row;
 - vr and the load resistors;
 - Cy, whose top plate comes out on TopMetal1 to a Metal5 island, and Ry above it;
-- the load band (y, pr, pg, x, the vdd shield and the outputs), the ntap and the PMOS
-  row (Myd, Mpr, the loads, Mp0, Myx);
-- the gate band (pg, pr, x, y, vbn, test, testb);
-- the reference row (Mn0a, My, Mr1, Mr2, Myr, Mn0b), its band and the top ptap;
+- the load band (y, pr, pg, x, the vdd shield, the outputs and a slot with tapp on the
+  left and tapn on the right), the ntap and the PMOS row (Mgp, Myd, Mpr, the loads, Mp0,
+  Myx, Mgn);
+- the gate band (pg, pr, gg, x, y, vbn, test, testb);
+- the reference row (Mn0a, Mhp, My, Mhn, Mr1, Mr2, Mhs, Myr, Mn0b), its band, which ends
+  in hs and a slot with tapfp on the left and tapfn on the right, and the top ptap;
 - the vss and vdd rails on Metal5.
 
 The load band reaches past the capacitors' inner edges, so it starts above Cf, and the
 room that leaves under it holds Cy and Ry.
 
 Above each stack a cell holds that side's switches: Msx, Mst, Msy and Msf under the
-test tracks of the gate band, and the four PMOS halves above them. Rb lies along the top
-edge of Cc, in the gap between the plates, and Rf along the top edge of Cf, drawn alike.
-Each hot end drops to its own plate, and each cold end sits just past the plates' outer
-edge. R1 and R2 lie on two lines over Rf, and a tap column in each cell joins the tap to
-the Mst and Msf switches of both bands.
+test tracks of the gate band, and the four PMOS halves above them. The reference row is
+the widest row, so the cells stand just past its ends, and the Metal4 columns of x, y, pr
+and pg run over Mgp and Mgn. Rb lies along the top edge of Cc, in the gap between the
+plates, and Rf along the top edge of Cf, drawn alike. Each hot end drops to its own plate,
+and each cold end sits just past the plates' outer edge. R1 and R2 (4 um wide) lie on two
+lines over Rf, starting next to the load row's NWell. In each cell a tap column joins the
+Mst switches of both bands to Mgp or Mgn in the load band, and a follower tap column joins
+the Msf switches to Mhp or Mhn in the reference band. Rh stands upright past the cell's
+outer end, from the tap in the NMOS band to the follower tap in the PMOS band. Mgs and
+Mgo sit in the gap in the middle of the p cell, with a gg column to the gate band.
 
 Matching
 ~~~~~~~~
@@ -1657,10 +1664,12 @@ Matching
   in the order dummy, 1a, 2a, 3a, 4a, 4b, 3b, 2b, 1b, dummy. The a and b halves of every
   branch sit mirrored about the centre, so the four branches of both quads share one
   centroid. The dummies have every terminal on vss.
-- The PMOS row runs Myd, Mpr, l1a, l2a, l1b, l2b, l2c, l1c, l2d, l1d, Mp0, Myx, so the
-  two outputs' loads interleave about one centroid, and the two mirrors (Mp0 and Mpr,
-  Myd and Myx) take the ends. In the reference row My and Myr stand on either side of
-  the replica pair, with Mn0a and Mn0b further out.
+- The PMOS row runs Mgp, Myd, Mpr, l1a, l2a, l1b, l2b, l2c, l1c, l2d, l1d, Mp0, Myx, Mgn,
+  so the two outputs' loads interleave about one centroid, the two mirrors (Mp0 and Mpr,
+  Myd and Myx) lie outside them, and the tap returns take the ends. In the reference row
+  Mhp and Mhn flank My, in the same orientation and fingers, so the follower taps' sinks
+  copy Y's. My and Myr stay on either side of the replica pair, with Mhn and Mhs between,
+  and Mn0a and Mn0b take the ends.
 - RLp and RLn stand side by side, mirrored. RSp and RSn lie along x, one above the other,
   shifted 3 um apart so that each end has a free way to its net. The rows under RL
   follow the rsil width.
@@ -1780,6 +1789,31 @@ well as in the schematic, and its [[fault]] entry rebuilds the GDS, so the chann
 simulates the patched squarer as drawn. The stream bench at tt on a patched copy gave
 full_scale_mv of 187.1 to 187.2, which the row full_scale_typical (270 to 330 mV) refuses.
 
+Follower tap shift
+~~~~~~~~~~~~~~~~~~
+
+The cut for the schematic of 12d66a7 draws the follower taps' shift (Rhp, Rhn, Mhp, Mhn,
+Mhs, Mgp, Mgn, Mgs and Mgo) and the 4 um divider. `signoff run signoff/squarer.toml` passes DRC with no
+error and LVS with a match at 127.8 by 133.6 um (17,074 um^2), 3.2 um taller than the
+cut without the taps, with 675.6 fF of wiring against that cut's 539.9 fF. The core's
+nets hold their figures within 0.3 fF. The longer bands through the wider reference row
+add to x, y and pr (fF, `signoff extract signoff/squarer.toml squarer` on both cuts):
+
+==============  ==========  ==========
+Net             This cut    Cut before
+==============  ==========  ==========
+x               54.2        46.0
+y               50.7        44.0
+pr              40.7        31.1
+tapp, tapn      20.2, 19.7  14.2, 14.2
+tapfp, tapfn    14.8, 17.1  none
+hs              26.9        none
+gg              22.1        none
+==============  ==========  ==========
+
+The row squarer_square_law reads 1.72%, 3.69% and 0.08%, with full scale at 66.8, 58.5
+and 65.7 mV (tt, ss, ff).
+
 What failed on the way
 ~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1811,3 +1845,7 @@ What failed on the way
   came out when the variant with RS at 21 um moved RL off the output columns, and the
   Metal1 strap then drawn from each pad to its column shorted outp to outn. The offsets
   are now positive, and every run above is on the corrected layout.
+- In the first cut with the follower tap shift, the gg slot made the gate band
+  longer, and the switch cells' NMOS band, which was placed from the test track down,
+  then met the gate band's pr track where both reach the columns. LVS showed pr and y
+  as one net. The NMOS band now starts one pitch under the gate band's lowest track.
