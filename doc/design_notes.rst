@@ -464,9 +464,8 @@ Two ways of making the shift were tried:
 In test mode the follower quad first took the triode taps less the same shift, from a quarter of
 Y's current through four times its resistor. test_inl at ss then read 6.08 mV against 6 mV,
 because that tap reached the follower gates through 46 kohm into their 2.4 pF coupling capacitor
-(about 110 ns), against four frames of 32.5 ns for each level. A stiffer shift would draw its
-current from TP, which the tester reads open and drives through 1 kohm. The follower quad now
-takes the triode taps themselves, so in test mode the quad runs as with one gate node.
+(about 110 ns), against four frames of 32.5 ns for each level. The follower taps now come from a
+full copy of Y's network (test mode at the RF bias, below).
 
 A first Y at 5 uA through 40 kohm read carry_previous_window 0.258 mV in the stream at tt; at
 20 uA through 10 kohm it read 0.255 mV, so Y's impedance does not set the carry. Both runs had

@@ -86,6 +86,8 @@ The tests (the measurement code and the sequencer benches) are run with:
 make test
 ```
 
+In test mode (MODE 01) the tester reads X at TP with TP and TN open before test mode is entered, then drives TP and TN from sources of 50 ohm or less at X plus and minus half the DC input, with SLEN 13 or more, and reads each new level after four frames of settling (260 ns at SLEN 13).
+
 CI runs `.ci/run`, which installs what it needs, runs `make test`, builds the drawn layouts with `make gds`, then runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
 
 ## Tools
