@@ -1503,36 +1503,109 @@ The power bench took the warnings of the failed gmin and source stepping for a f
 voids a run only on a failed measure or a failed transient start, besides the missing files and
 ports it checked before.
 
+Test mode at the RF bias
+------------------------
+
+From 2af20e7 both quads took the divider taps in test mode, so the follower gates sat at the
+triode-gate level, 0.2 V above Y, where normal mode biases them. The followers lifted the triode
+drains and the triode quad drew more than the PMOS loads supply. With the tester at its
+procedure the squarer outputs fell to 76, 58 and 96 mV at tt, ss and ff (542, 627 and 456 mV in
+normal mode) and pulled VR down to 0.15, 0.12 and 0.17 V, far below the Gm input pair's range,
+and 177 mV moved the squarer's differential output by 12.5 mV at tt (scratch deck below, on
+e06ff86). test_inl still reported 0.64, 0.46 and 1.62 mV (CI run of ce5411b), because it takes
+each held value less the zero reading at the same window and every reading was near zero. The
+cmfb bench had no test-mode state.
+
+Fix: the follower quad's test taps are the triode taps less Y's shift, made by a copy of Y's
+network on each side (Rh of Ry's size from the tap, a sink of My's size and a PMOS of Myx's
+size that returns the sink's current to the tap). The network is on in test mode only, with its
+two sinks switched at their common source. The tester reads X at TP with TP and TN open before
+test mode is entered (during reset in the bench) and drives TP and TN from 50 ohm. test_inl
+now also prints the held value of 177 mV over 30 ns less the zero reading, and its ratio to
+the RF full scale of a 250 mV burst at the end of the same run (row test_gain, 0.8 to 1.25),
+so a test mode that does not respond fails. The cmfb bench drives the Gm cell from the squarer
+itself, with two test-mode states at 177 mV, one in the dump state and one in pair A with
+45 kohm across the Gm outputs, which holds them about as far apart as at the end of a
+full-scale window (295 to 353 mV).
+
+What was tried, in a scratch deck of the squarer on its bias and Gm load (schematic, an op at
+each corner, the tester's reading at TP with TP and TN open, then TP and TN driven at that
+reading plus and minus half the input):
+
+- Twice Y's current through half its resistor, always on, with the divider 1 um wide and X
+  read in test mode. The PMOS return is mirrored from Myd, whose reference Myr has its drain
+  at pr, while the sinks' drains sit near Y. At ss pr is 0.37 V and Y 0.57 V, and in weak
+  inversion that difference gave the sinks 11% more current than the PMOS returned. TP read
+  43 mV below X at ss and 26 mV above it at ff, and the squarer outputs sat 67 mV high at ss.
+- An exact copy of Y's network with the divider 4 um wide, still read in test mode. The copy's
+  imbalance (-3 uA at ss, +2 uA at ff, the same as Y's own) reaches X through R2 as well,
+  and X moves about 4 mV per uA, so the outputs sat 38 mV high at ss and 35 mV low at ff.
+  A lower divider impedance cannot remove the part that moves X.
+- The same copy, switched by test mode, with X read outside it and TP and TN driven from
+  50 ohm. The imbalance then flows mostly into the tester through R1, and the outputs at zero
+  input sat within 0.3, 2.1 and 0.7 mV of normal mode. The sinks were switched at their gates,
+  which left 0.37 uA of subthreshold leakage at ff in normal mode and moved X there by 1.8 mV.
+  A drain switch has too little drive at ss, where its gate stands about a threshold above
+  the drain, and its drop cut the sinks' current by 10%.
+- Kept: the sinks switched at their common source by an 80 um switch. Normal mode moves by
+  under 0.2 mV at X and 0.6 mV at the outputs (ff), and in test mode the outputs at zero input
+  sit 2.7, 1.9 and 3.6 mV below normal mode at tt, ss and ff, with the follower taps 1.0 to
+  1.5 mV above Y from the switch's drop. 177 mV moves the squarer's differential output by
+  62.7 mV at tt.
+
+The follower taps settle through Rh and Rf into Cf (about 44 ns at tt), so the four frames
+of settling before each level's first measured frame still serve.
+
+Results (test_inl and cmfb, `signoff sim` at each corner on 57efa23 and 845628c, whose
+benches are the same, extracted squarer, Gm cell and pairs):
+
+========================================  ============  ============  ============
+Figure                                    tt            ss            ff
+========================================  ============  ============  ============
+inl_mv (row test_mode_inl, 6 mV)          2.24          4.68          1.85
+test_full_scale_mv (A, B)                 288.0, 288.8  229.6, 231.1  320.8, 321.5
+rf_full_scale_mv (A)                      304.6         230.0         329.5
+test_gain (row, 0.8 to 1.25)              0.945, 0.948  0.998, 1.005  0.974, 0.976
+x_read_mv                                 718.0         800.9         635.3
+cmfb, test mode, dump state (deg)         78.4          83.2          73.4
+cmfb, test mode, pair A (deg)             67.1          78.9          59.2
+cmfb, pair A, normal mode (deg)           70.2          80.1          60.1
+========================================  ============  ============  ============
+
+With the squarer in place of the 400 ohm model of its outputs, pair A's margin in normal mode
+reads 0.5 degrees lower at ff (60.6 degrees in the CI run of ce5411b).
+
 CPU time of CI
 --------------
 
-Measured in one run of `.ci/run` on a clean clone of commit ce5411b on 8 cores (3353 s in
+Measured in one run of `.ci/run` on a clean clone of commit e1756dd on 8 cores (3633 s in
 all), from each run's deck and log times, one ngspice thread a run, with the squarer, the Gm
 cell and the pairs extracted.
 
 =====================================  ====  ===========  ===========
 Run                                    Runs  Longest min  Total min
 =====================================  ====  ===========  ===========
-offset (30 samples at tt and ss)       60    1.7          83.9
-test_inl                               3     21.8         62.5
-dynamic_range                          3     19.6         58.4
-stream                                 3     13.3         39.8
-reset                                  3     11.2         33.5
-band                                   3     7.7          22.6
-power (channel, then gates)            1     7.3          7.3
-droop, cmfb, noise, sequencer          8     3.9          8.1
-planted faults (channel)               2                  11.7 (wall)
-total of the channel's spec runs                          316.2
+offset (30 samples at tt and ss)       60    2.2          89.8
+test_inl                               3     24.4         73.0
+dynamic_range                          3     23.2         63.5
+stream                                 3     14.5         39.0
+reset                                  3     10.3         30.4
+band                                   3     8.9          24.5
+power (channel, then gates)            1     6.1          6.1
+droop, cmfb, noise, sequencer          8     4.4          9.3
+planted faults (channel)               2                  12.2 (wall)
+total of the channel's spec runs                          335.7
 =====================================  ====  ===========  ===========
 
-The run took 3353 s against the 30 minutes that the plan aims at and the 45 that it allows.
-The channel's spec runs took 2558 s of it and its planted faults another 702 s, which run
+The run took 3633 s against the 30 minutes that the plan aims at and the 45 that it allows.
+The channel's spec runs took 2793 s of it and its planted faults another 731 s, which run
 after them: the fault on the load resistors rebuilds the GDS and reruns the stream bench at
-tt on the extracted core. The extracted Gm cell has 319 devices against the schematic's 70
-(one per finger), which made every channel bench about 1.7 times slower than on the
-schematic core (stream at tt 10.4 against 6.1 minutes in the Gm cell's own runs). Cutting it
-back is open (pending row ci_time): a fault aimed at a shorter bench, fewer levels or
-frames in test_inl, and a shorter dynamic-range sweep are the candidates. The offset bench
+tt on the extracted core. test_inl grew by about 2.6 minutes a corner against the run of
+ce5411b, for its RF reference at the end. The extracted Gm cell has 319 devices against the
+schematic's 70 (one per finger), which made every channel bench about 1.7 times slower than
+on the schematic core (stream at tt 10.4 against 6.1 minutes in the Gm cell's own runs).
+Cutting it back is open (pending row ci_time): a fault aimed at a shorter bench, fewer levels
+or frames in test_inl, and a shorter dynamic-range sweep are the candidates. The offset bench
 already reads the first hold of each output and stops at 105 ns.
 
 Crossed corners

@@ -7,9 +7,9 @@ and the specification added three cases (R1 to R3). A review of the first channe
 schematics added DR13 to DR18, and a review of the revised budgets DR19 to DR23. The plan or
 the design was changed for each case, and no requirement or limit was eased.
 
-The figures in the last column come from the CI run named in the README's table of results
-(commit ce5411b), on the extracted core (squarer, Gm cell and capacitor pairs drawn), at
-the corner given.
+The figures in the last column come from the CI run of commit ce5411b, on the extracted
+core (squarer, Gm cell and capacitor pairs drawn), at the corner given, except where a row
+names the CI run of e1756dd, which the README's table of results names.
 
 .. list-table::
    :header-rows: 1
@@ -97,10 +97,10 @@ the corner given.
    * - DR11
      - The tester's fixed common mode moved the squarer's bias in test mode.
      - serious
-     - The tester reads X at TP with TP and TN open and drives them at X plus and minus
-       half the input; VR is driven by a follower.
-     - test_mode_inl, whose bench follows that procedure (x_read_mv, 612 mV at tt), and
-       vr_shift_mv, which stream prints: 8.8 mV at tt and 24.2 mV at ss.
+     - The tester reads X at TP with TP and TN open before test mode is entered and drives
+       them from 50 ohm at X plus and minus half the input; VR is driven by a follower.
+     - test_mode_inl, whose bench follows that procedure (x_read_mv, 718 mV at tt), and
+       vr_shift_mv, which stream prints: 7.3 mV at tt and 19.1 mV at ss (CI run of e1756dd).
    * - DR12
      - The dump pair's own short was too slow to clear the Gm output between back-to-back
        windows.
@@ -158,7 +158,8 @@ the corner given.
      - serious
      - Every edge of a pair follows its clock edge by the same two stages, and the test
        procedure runs at SLEN 13.
-     - test_mode_inl: 0.64, 0.46 and 1.62 mV at tt, ss and ff (CI run of ce5411b, extracted core).
+     - test_mode_inl: 2.24, 4.68 and 1.85 mV at tt, ss and ff, with the windows within 20 ps
+       of WLEN cycles (CI run of e1756dd).
    * - DR16
      - Each symbol carried about 1% of full scale into the next at WLEN = S.
      - serious
@@ -208,3 +209,8 @@ the corner given.
        capacitance, through which the squarer's step reached the cascode sources first.
      - zero_before_other_full, from the stream bench: 0.05 mV at tt, -0.07 mV at ff, 0.63 mV at ss (not met; CI run of ce5411b). At ss the window closes after
        the squared current's 2% arrival (0.44 ns), because the kit's slow Liberty is at 125 C.
+   * - DR24
+     - In test mode the follower gates sat 0.2 V above Y, so test mode gave no reading.
+     - serious
+     - Follower taps from a copy of Y's network.
+     - test_gain, 0.95 at tt; cmfb test-mode states, 59.2 degrees at ff (CI run of e1756dd).

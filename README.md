@@ -14,47 +14,49 @@ IBIAS (20 uA) --> bias: mirrors and replicas for VR, VCMO and the cascode gates
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit ce5411b on 2026-12-21 (3353 s on 8 cores, past the 45 minutes that CI may take; see the CPU table in doc/design_notes.rst), whose `signoff run` ended in SIGNOFF OPEN for the channel and in SIGNOFF PASS for the capacitor pair, the Gm cell and the squarer. The squarer, the Gm cell and the capacitor pairs are drawn, and every channel bench simulates their extracted netlists. The buffers, the bias and the drivers are schematics. So each channel figure is from the extracted core. No figure comes from the model yet. Items that are not met are listed, with their reasons, in signoff/pending.
+The figures below come from the run of `.ci/run` on a clean clone of commit e1756dd on 2026-12-21 (3633 s on 8 cores, past the 45 minutes that CI may take; see the CPU table in doc/design_notes.rst), whose `signoff run` ended in SIGNOFF OPEN for the channel and in SIGNOFF PASS for the capacitor pair, the Gm cell and the squarer. The squarer, the Gm cell and the capacitor pairs are drawn, and every channel bench simulates their extracted netlists. The buffers, the bias and the drivers are schematics. So each channel figure is from the extracted core. No figure comes from the model yet. Items that are not met are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| full_scale_typical (mV) | 270 to 330 | 282.4 | | | extracted core |
-| full_scale (mV) | 210 to 390 | 282.4 | 226.9 | 306.6 | extracted core |
-| square_law (%) | 10 | 2.29 | 3.47 | 0.53 | extracted core |
-| square_law_12mv, stretch (%) | 10 | 2.60 | 3.96 | 0.60 | extracted core |
-| band_flatness (dB) | 2 | 1.78 | 1.97 | 1.72 | extracted core |
-| hold_droop (mV) | 3 | | | 0.32 | extracted core |
-| test_mode_inl (mV) | 6 | 0.64 | 0.46 | 1.62 | extracted core |
-| offset_a, offset_b (mV, 3 sigma) | 75 | 56.1, 56.7 | 50.0, 50.3 | | extracted core, 30 samples |
-| cmfb_phase_margin (deg) | 55 | 71.4 | 82.7 | 60.6 | extracted core |
+| full_scale_typical (mV) | 270 to 330 | 281.8 | | | extracted core |
+| full_scale (mV) | 210 to 390 | 281.8 | 226.9 | 306.2 | extracted core |
+| square_law (%) | 10 | 2.25 | 3.57 | 0.56 | extracted core |
+| square_law_12mv, stretch (%) | 10 | 2.56 | 4.05 | 0.64 | extracted core |
+| band_flatness (dB) | 2 | 1.78 | 1.95 | 1.72 | extracted core |
+| hold_droop (mV) | 3 | | | 0.31 | extracted core |
+| test_mode_inl (mV) | 6 | 2.24 | 4.68 | 1.85 | extracted core |
+| offset_a, offset_b (mV, 3 sigma) | 75 | 51.4, 52.5 | 45.6, 46.6 | | extracted core, 30 samples |
+| cmfb_phase_margin (deg) | 55 | 67.1 | 78.9 | 59.2 | extracted core |
 | power (mW) | 9 | 3.19 | | | extracted core, sequencer gates on transistors |
 | held_noise, stretch (mV) | 1 | 0.60 | 0.52 | 0.69 | extracted core, estimate from .noise |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | | RTL in Icarus |
 | model_agreement, flow rows | | not built | | | |
 
-The offset figures are the larger of |mean - 3 sigma| and |mean + 3 sigma| over the 30 samples of each corner, from the run logs. The extraction leaves out the well junctions of the Gm cell's CMFB followers (pending row isolbox_well); with a hand estimate of them the Gm cell's design note reads 57.8 degrees at ff.
+The offset figures are the larger of |mean - 3 sigma| and |mean + 3 sigma| over the 30 samples of each corner, from the run logs. The phase margin is the least of five switch states, two of them in test mode with 177 mV on the test pins, and the test-mode state with pair A in its window sets it at every corner. The extraction leaves out the well junctions of the Gm cell's CMFB followers (pending row isolbox_well); with a hand estimate of them the Gm cell's design note reads 57.8 degrees at ff.
 
 The project holds rows of its own, each listed in signoff/channel.toml. Those on the stream bench hold a memory or start-up effect to 0.3 mV, a tenth of a 25 mV reading:
 
 | Row | tt | ss | ff |
 |---|---|---|---|
 | memory_same_output (mV) | 0.09 | -0.38, not met | 0.00 |
-| zero_after_full (mV) | 0.09 | -0.38, not met | 0.00 |
+| zero_after_full (mV) | 0.09 | -0.37, not met | 0.00 |
 | carry_previous_window (mV) | 0.10 | 0.13 | -0.01 |
 | zero_before_other_full (mV) | 0.05 | 0.63, not met | -0.07 |
 | first_reading (mV) | 0.05 | 0.06 | 0.06 |
-| reading_after_reset (mV, reset bench) | 0.92, not met | 1.56, not met | 1.77, not met |
+| reading_after_reset (mV, reset bench) | 0.88, not met | 1.34, not met | 1.73, not met |
 
-The dynamic-range bench ends with a 295 mV burst, whose held output is at least full scale plus 75 mV (row over_full_scale: 109.4, 87.0 and 113.1 mV above full scale at tt, ss and ff), and rows hold every headroom margin at zero or more through it:
+The test_inl bench ends with a 250 mV, 4 GHz burst in normal mode, and the row test_gain holds the test-mode held value of 177 mV over 30 ns, less the zero reading, between 0.8 and 1.25 times that RF full scale (0.945, 0.998 and 0.974 at tt, ss and ff, the lesser of A and B), so a test mode that does not respond fails.
+
+The dynamic-range bench ends with a 295 mV burst, whose held output is at least full scale plus 75 mV (row over_full_scale: 109.0, 88.0 and 112.9 mV above full scale at tt, ss and ff), and rows hold every headroom margin at zero or more through it:
 
 | Margin (mV) | tt | ss | ff |
 |---|---|---|---|
-| Gm input pair | 5.9 | 15.5 | -5.3, not met |
-| Gm NMOS cascodes | 12.5 | 126.4 | -43.4, not met |
-| Gm PMOS cascodes | -6.9, not met | -18.9, not met | 28.1 |
-| Gm PMOS loads | 12.5 | 9.6 | 13.2 |
-| buffer sinks | 5.7 | -16.6, not met | 49.0 |
-| squarer triode quad (Vdsat - Vds) | 41.9 | 43.9 | 49.2 |
+| Gm input pair | 5.8 | 16.6 | -5.6, not met |
+| Gm NMOS cascodes | 13.2 | 125.8 | -43.0, not met |
+| Gm PMOS cascodes | -6.5, not met | -19.6, not met | 28.3 |
+| Gm PMOS loads | 12.5 | 9.5 | 13.2 |
+| buffer sinks | 6.0 | -16.7, not met | 49.1 |
+| squarer triode quad (Vdsat - Vds) | 42.5 | 44.9 | 49.2 |
 
 Each drawn block has its own configuration, which passes DRC with no error and LVS with a match, and one row on the block alone:
 
@@ -62,7 +64,7 @@ Each drawn block has its own configuration, which passes DRC with no error and L
 |---|---|---|---|---|---|
 | capacitor pair | hold_leakage (mV) | 0.002 | 0.015 | 0.017 | 0.5 |
 | Gm cell | transconductance (uS) | 210.0 | 211.6 | 215.8 | 180 to 220 |
-| squarer | squarer_square_law (%) | 1.75 | 3.66 | 0.08 | 9.6 |
+| squarer | squarer_square_law (%) | 1.72 | 3.69 | 0.08 | 9.6 |
 
 ![Layout of the squarer](doc/squarer_layout.png)
 ![Layout of the Gm cell](doc/gm_cell_layout.png)
