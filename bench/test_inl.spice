@@ -154,8 +154,7 @@ shell PYTHONPATH=$ROOT python3 -m measure inl test_inl.txt --p outap outbp --n o
 
 * TEST AND RF FULL SCALE
 * 177 mV over 30 ns (frame 35) less the zero reading at 30 ns (frame 3) on each output, the RF
-* burst of frame 38 less A's zero reading of frame 37, and their ratio. The RF readings are the
-* same means as the measurement code's held values.
+* burst of frame 38 less A's zero reading of frame 37, and their ratio
 let ta_full = ta[19]
 let tb_full = tb[19]
 let ta_zero = ta[3]
@@ -163,16 +162,8 @@ let tb_zero = tb[3]
 let ta_rf_zero = start + 65.0e-9*37 + 30e-9
 let ta_rf_full = start + 65.0e-9*38 + 30e-9
 shell PYTHONPATH=$ROOT python3 -m measure held test_inl.txt --p outap outbp --n outan outbn --close $&ta_full --close $&tb_full --zero $&ta_zero --zero $&tb_zero --name test_full_scale_mv
-let va = v(outap)-v(outan)
-let rf_zero_from = ta_rf_zero + 2.5e-9
-let rf_zero_to = ta_rf_zero + 27.5e-9
-let rf_full_from = ta_rf_full + 2.5e-9
-let rf_full_to = ta_rf_full + 27.5e-9
-meas tran rf_zero avg va from=$&rf_zero_from to=$&rf_zero_to
-meas tran rf_full avg va from=$&rf_full_from to=$&rf_full_to
-let rf_full_scale_mv = (rf_full - rf_zero)*1000
-echo "rf_full_scale_mv = $&rf_full_scale_mv"
-shell PYTHONPATH=$ROOT python3 -m measure held test_inl.txt --p outap outbp --n outan outbn --close $&ta_full --close $&tb_full --zero $&ta_zero --zero $&tb_zero --per $&rf_full_scale_mv --name test_gain
+shell PYTHONPATH=$ROOT python3 -m measure held test_inl.txt --p outap --n outan --close $&ta_rf_full --zero $&ta_rf_zero --name rf_full_scale_mv
+shell PYTHONPATH=$ROOT python3 -m measure held test_inl.txt --p outap outbp --n outan outbn --close $&ta_full --close $&tb_full --zero $&ta_zero --zero $&tb_zero --per-close $&ta_rf_full --per-zero $&ta_rf_zero --name test_gain
 
 * INTEGRATION TIME OF EACH WINDOW LENGTH
 * from the rise to the fall of the window switch's NMOS gate through vdd/2, on A in the frames

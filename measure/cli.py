@@ -105,10 +105,17 @@ def run_held(args):
             held = held - held_value(waves.scale, positive, negative, zero)
         values += list(1e3 * held)
 
-    if args.per is not None:
-        if not args.per > 0:
-            raise MeasureError(f"--per must be a positive reading in mV, not {args.per:g}")
-        values = [value / args.per for value in values]
+    if args.per_close is not None:
+        if args.per_zero is None:
+            raise MeasureError("--per-close needs --per-zero")
+        positive, negative = found[0][0], found[0][1]
+        reference = 1e3 * (held_value(waves.scale, positive, negative, args.per_close)
+                           - held_value(waves.scale, positive, negative, args.per_zero))
+        if not reference > 0:
+            raise MeasureError(f"the reference reading must be positive, not {reference:g} mV")
+        values = [value / reference for value in values]
+    elif args.per_zero is not None:
+        raise MeasureError("--per-zero needs --per-close")
     show_all(args, values)
 
 
@@ -248,8 +255,10 @@ def parser():
     held = commands.add_parser("held", help="held values in mV")
     held.add_argument("file")
     add_output_options(held, zero=True)
-    held.add_argument("--per", type=number, metavar="MV",
-                      help="print each held value over this reference in mV, a plain ratio")
+    held.add_argument("--per-close", type=number, metavar="T",
+                      help="print each value as a ratio to the first output's held value at T ...")
+    held.add_argument("--per-zero", type=number, metavar="T",
+                      help="... less its reading at this close time")
     names = held.add_mutually_exclusive_group(required=True)
     names.add_argument("--name", nargs="+", type=figure_name, help="one name, or one per reading")
     names.add_argument("--bare", action="store_true", help="print the values alone, one a line")

@@ -1,6 +1,5 @@
 import subprocess
 import sys
-from contextlib import nullcontext
 from pathlib import Path
 
 import numpy as np
@@ -68,18 +67,34 @@ def test_held_less_zero_reading_with_suffixes(tmp_path, capsys):
 
 
 def test_held_over_a_reference(tmp_path, capsys):
-    path = held_file(tmp_path / "w.txt", {"outa": [0.02, 0.3], "outb": [0.01, 0.15]})
+    path = held_file(tmp_path / "w.txt", {"outa": [0.02, 0.3, 0.02, 0.16], "outb": [0.01, 0.15, 0.0, 0.0]})
     assert main(["held", str(path), "--p", "outap", "outbp", "--n", "outan", "outbn", "--close", "80n",
-                 "--zero", "40n", "--per", "140", "--name", "gain"]) == 0
+                 "--zero", "40n", "--per-close", "160n", "--per-zero", "120n", "--name", "gain"]) == 0
     assert figures(capsys) == {"gain": [2.0, 1.0]}
 
 
-@pytest.mark.parametrize("reference", ["0", "-280", "abc"])
+def test_held_reference_comes_from_the_first_output(tmp_path, capsys):
+    path = held_file(tmp_path / "w.txt", {"outb": [0.01, 0.15, 0.0, 0.07], "outa": [0.02, 0.3, 0.02, 0.16]})
+    assert main(["held", str(path), "--p", "outbp", "outap", "--n", "outbn", "outan", "--close", "80n",
+                 "--zero", "40n", "--per-close", "160n", "--per-zero", "120n", "--name", "gain"]) == 0
+    assert figures(capsys) == {"gain": [2.0, 4.0]}
+
+
+@pytest.mark.parametrize("reference", [["--per-close", "80n", "--per-zero", "80n"],
+                                       ["--per-close", "40n", "--per-zero", "80n"],
+                                       ["--per-close", "80n"], ["--per-zero", "40n"]])
 def test_held_reference_must_be_a_positive_reading(tmp_path, reference):
     path = held_file(tmp_path / "w.txt", {"outa": [0.02, 0.3]})
-    with pytest.raises(SystemExit) if reference == "abc" else nullcontext():
-        assert main(["held", str(path), "--p", "outap", "--n", "outan", "--close", "80n",
-                     "--per", reference, "--name", "gain"]) == 1
+    assert main(["held", str(path), "--p", "outap", "--n", "outan", "--close", "80n",
+                 *reference, "--name", "gain"]) == 1
+
+
+@pytest.mark.parametrize("reference", ["abc", "2x"])
+def test_held_reference_time_must_be_a_number(tmp_path, reference):
+    path = held_file(tmp_path / "w.txt", {"outa": [0.02, 0.3]})
+    with pytest.raises(SystemExit):
+        main(["held", str(path), "--p", "outap", "--n", "outan", "--close", "80n",
+              "--per-close", reference, "--per-zero", "40n", "--name", "gain"])
 
 
 def test_held_bare(tmp_path, capsys):

@@ -28,7 +28,7 @@ Power is the average of -i(vdd) vdd over the given interval. ngspice gives the c
 
 | Subcommand | Prints | Main arguments |
 |---|---|---|
-| held | held value in mV of every output at every close time, less the reading at `--zero` when given, or its ratio to a reference with `--per` | `FILE --p P.. --n N.. --close T.. [--zero T] [--per MV] --name NAME..` or `--bare` |
+| held | held value in mV of every output at every close time, less the reading at `--zero` when given, or its ratio to the first output's held value at `--per-close` less its reading at `--per-zero` | `FILE --p P.. --n N.. --close T.. [--zero T] [--per-close T --per-zero T] --name NAME..` or `--bare` |
 | droop | worst droop in mV, and the worst settling error in mV with its sign | `FILE --p --n --close T.. --name NAME [--settle-name NAME]` |
 | square-law | worst square-law error in percent over the outputs | `FILE --p --n --close T.. --amplitude A..` (0 marks the zero reading), or `--table FILE` with columns amplitude and held |
 | inl | worst INL in mV over the outputs | `FILE --p --n --close T.. --input V.. --window T..`, or `--table FILE` with columns input, window and held (mV) |
