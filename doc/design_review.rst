@@ -9,7 +9,7 @@ the design was changed for each case, and no requirement or limit was eased.
 
 The figures in the last column come from the CI run of commit ce5411b, on the extracted
 core (squarer, Gm cell and capacitor pairs drawn), at the corner given, except where a row
-names the CI run of e1756dd, which the README's table of results names.
+names the CI run of 5ca2a3a, which the README's table of results names.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +100,7 @@ names the CI run of e1756dd, which the README's table of results names.
      - The tester reads X at TP with TP and TN open before test mode is entered and drives
        them from 50 ohm at X plus and minus half the input; VR is driven by a follower.
      - test_mode_inl, whose bench follows that procedure (x_read_mv, 718 mV at tt), and
-       vr_shift_mv, which stream prints: 7.3 mV at tt and 19.1 mV at ss (CI run of e1756dd).
+       vr_shift_mv, which stream prints: 7.3 mV at tt and 19.1 mV at ss (CI run of 5ca2a3a).
    * - DR12
      - The dump pair's own short was too slow to clear the Gm output between back-to-back
        windows.
@@ -159,7 +159,7 @@ names the CI run of e1756dd, which the README's table of results names.
      - Every edge of a pair follows its clock edge by the same two stages, and the test
        procedure runs at SLEN 13.
      - test_mode_inl: 2.24, 4.68 and 1.85 mV at tt, ss and ff, with the windows within 20 ps
-       of WLEN cycles (CI run of e1756dd).
+       of WLEN cycles (CI run of 5ca2a3a).
    * - DR16
      - Each symbol carried about 1% of full scale into the next at WLEN = S.
      - serious
@@ -213,4 +213,4 @@ names the CI run of e1756dd, which the README's table of results names.
      - In test mode the follower gates sat 0.2 V above Y, so test mode gave no reading.
      - serious
      - Follower taps from a copy of Y's network.
-     - test_gain, 0.95 at tt; cmfb test-mode states, 59.2 degrees at ff (CI run of e1756dd).
+     - test_gain, 0.95 at tt; cmfb test-mode states, 59.2 degrees at ff (CI run of 5ca2a3a).

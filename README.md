@@ -14,7 +14,7 @@ IBIAS (20 uA) --> bias: mirrors and replicas for VR, VCMO and the cascode gates
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit e1756dd on 2026-12-21 (3633 s on 8 cores, past the 45 minutes that CI may take; see the CPU table in doc/design_notes.rst), whose `signoff run` ended in SIGNOFF OPEN for the channel and in SIGNOFF PASS for the capacitor pair, the Gm cell and the squarer. The squarer, the Gm cell and the capacitor pairs are drawn, and every channel bench simulates their extracted netlists. The buffers, the bias and the drivers are schematics. So each channel figure is from the extracted core. No figure comes from the model yet. Items that are not met are listed, with their reasons, in signoff/pending.
+The figures below come from the run of `.ci/run` on a clean clone of commit 5ca2a3a on 2026-12-21 (4035 s on 8 cores, past the 45 minutes that CI may take; see the CPU table in doc/design_notes.rst), whose `signoff run` ended in SIGNOFF OPEN for the channel and in SIGNOFF PASS for the capacitor pair, the Gm cell and the squarer. The squarer, the Gm cell and the capacitor pairs are drawn, and every channel bench simulates their extracted netlists. The buffers, the bias and the drivers are schematics. So each channel figure is from the extracted core. No figure comes from the model yet. Items that are not met are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
