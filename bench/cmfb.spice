@@ -12,7 +12,9 @@
 * test_mode: squarer in test mode, TP and TN driven by the tester
 * apart: 45 kohm across the Gm outputs, where the current of a full-scale input holds them about
 * as far apart as at the end of its window (about 340 mV)
-.param on_a=0 on_d=1 on_eq=0 test_mode=0 apart=0
+* full: 30 kohm across the Gm outputs, with the differential offset at the Gm inputs that holds
+* them as far apart as a full-scale window leaves them at the corner
+.param on_a=0 on_d=1 on_eq=0 test_mode=0 apart=0 full=0
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -20,11 +22,19 @@ Ibias vdd ibias 20u
 Xbias ibias vbn vtn vbp vcp vcn vr vcmo vdd 0 bias
 
 * SQUARER
-* RF at rest through 100 ohm a side. TP and TN are open except in test mode, where the tester drives
-* them from 50 ohm at the X that it read in normal mode plus and minus half of 177 mV.
-Xsq rfp rfn tp tn inp inn x vr vbn tst tstb vdd 0 squarer
-Rrfp rfp 0 100
-Rrfn rfn 0 100
+* RF through 100 ohm a side, at rest except for the full-scale burst: 250 mV peak at 4 GHz for
+* 30 ns. TP and TN are open except in test mode, where the tester drives them from 50 ohm at the X
+* that it read in normal mode plus and minus half of 177 mV.
+Xsq rfp rfn tp tn sqp sqn x vr vbn tst tstb vdd 0 squarer
+Bsp sp 0 v=0.5*v(env)*sin(2*pi*4e9*time)
+Bsn sn 0 v=-0.5*v(env)*sin(2*pi*4e9*time)
+Venv env 0 pwl(0 0 0.1n 0 0.2n 0.25 30.1n 0.25 30.2n 0)
+Rsp sp rfp 100
+Rsn sn rfn 100
+* differential offset between the squarer and the Gm inputs, zero except in the full-scale state;
+* a positive value lowers inp and raises inn
+Vofp sqp inp dc 0
+Vofn inn sqn dc 0
 Vtst tst 0 {test_mode*vdd}
 Vtstb tstb 0 {(1-test_mode)*vdd}
 Vtp tpd 0 dc 0.7
@@ -61,8 +71,17 @@ Vwd wd 0 {on_d*vdd}
 Vwdb wdb 0 {(1-on_d)*vdd}
 
 * GM OUTPUTS APART
-* passes no common-mode current
+* pass no common-mode current
 Rapart gp gn {45k+(1-apart)*1e12}
+Rfull gp gn {30k+(1-full)*1e12}
+
+* ISOLATED WELLS
+* Extraction gives no device for the isolbox under each CMFB follower, so the kit's own model of
+* its junctions (the p-well to the deep n-well on vdd) stands in, at the drawn size, as in the Gm
+* cell's gain bench
+Xjf1 xgm.f1 vdd 0 isolbox l=6.5u w=14.1u
+Xjf2 xgm.f2 vdd 0 isolbox l=6.5u w=14.1u
+Xjfr xgm.fr vdd 0 isolbox l=6.5u w=14.1u
 
 * EQUALIZER ACROSS THE GM OUTPUTS
 XEQN gp eq gn 0 sg13_lv_nmos w=24u l=0.3u ng=4 as=5.22p ad=3.48p ps=37.74u pd=25.16u
@@ -193,12 +212,53 @@ ac dec 40 10k 10g
 let loop = (2*v(vcmo)-v(gp)-v(gn))/(2*v(inj))
 wrdata cmfb_test_pair_a.txt loop
 
+* PAIR A AT THE END OF A FULL-SCALE WINDOW
+* The burst fills pair A's window from rest; the Gm outputs' separation at its end is the target.
+alterparam test_mode=0
+alterparam apart=0
+reset
+save gp gn
+option method=gear
+tran 5p 30.2n 0 5p
+meas tran full_gp find v(gp) at=30.15n
+meas tran full_gn find v(gn) at=30.15n
+let full_apart = full_gp - full_gn
+let full_apart_mv = full_apart*1000
+set target = "$&full_apart"
+echo "full_scale_apart_mv = $&full_apart_mv"
+* The same separation held in DC: 30 kohm across the outputs, and an offset at the Gm inputs
+* scaled twice by the separation that it gives
+alterparam full=1
+reset
+set offset = "-0.02"
+alter vofp dc = $offset
+alter vofn dc = $offset
+op
+let offset = $offset*$target/(v(gp)-v(gn))
+set offset = "$&offset"
+alter vofp dc = $offset
+alter vofn dc = $offset
+op
+let offset = $offset*$target/(v(gp)-v(gn))
+set offset = "$&offset"
+alter vofp dc = $offset
+alter vofn dc = $offset
+op
+let state_apart_mv = (v(gp)-v(gn))*1000
+let input_offset_mv = -2000*$offset
+echo "full_state_apart_mv = $&state_apart_mv"
+echo "full_input_offset_mv = $&input_offset_mv"
+ac dec 40 10k 10g
+let loop = (2*v(vcmo)-v(gp)-v(gn))/(2*v(inj))
+wrdata cmfb_full_pair_a.txt loop
+
 * PHASE MARGINS
 shell PYTHONPATH=$ROOT python3 -m measure phase-margin cmfb_pair_a.txt --gain loop --name pm_pair_a_deg
 shell PYTHONPATH=$ROOT python3 -m measure phase-margin cmfb_dump.txt --gain loop --name pm_dump_deg
 shell PYTHONPATH=$ROOT python3 -m measure phase-margin cmfb_equalizer.txt --gain loop --name pm_equalizer_deg
 shell PYTHONPATH=$ROOT python3 -m measure phase-margin cmfb_test_dump.txt --gain loop --name pm_test_dump_deg
 shell PYTHONPATH=$ROOT python3 -m measure phase-margin cmfb_test_pair_a.txt --gain loop --name pm_test_pair_a_deg
-shell PYTHONPATH=$ROOT python3 -m measure phase-margin cmfb_pair_a.txt cmfb_dump.txt cmfb_equalizer.txt cmfb_test_dump.txt cmfb_test_pair_a.txt --gain loop --name phase_margin_deg
+shell PYTHONPATH=$ROOT python3 -m measure phase-margin cmfb_full_pair_a.txt --gain loop --name pm_full_pair_a_deg
+shell PYTHONPATH=$ROOT python3 -m measure phase-margin cmfb_pair_a.txt cmfb_dump.txt cmfb_equalizer.txt cmfb_test_dump.txt cmfb_test_pair_a.txt cmfb_full_pair_a.txt --gain loop --name phase_margin_deg
 .endc
 .end
