@@ -83,9 +83,12 @@ XM11 u2 vbp vdd vdd sg13_lv_pmos w=450u l=1.67u ng=45 as=66.7p ad=66.7p ps=473.3
 XM12 vdd cmp f1 f1 sg13_lv_nmos w=20u l=0.5u ng=2 as=5.8p ad=2.9p ps=41.16u pd=20.58u
 XM13 vdd cmn f2 f2 sg13_lv_nmos w=20u l=0.5u ng=2 as=5.8p ad=2.9p ps=41.16u pd=20.58u
 XM14 vdd vcmo fr fr sg13_lv_nmos w=20u l=0.5u ng=2 as=5.8p ad=2.9p ps=41.16u pd=20.58u
-XM15 f1 vbn vss vss sg13_lv_nmos w=20u l=2u ng=2 as=5.8p ad=2.9p ps=41.16u pd=20.58u
-XM16 f2 vbn vss vss sg13_lv_nmos w=20u l=2u ng=2 as=5.8p ad=2.9p ps=41.16u pd=20.58u
-XM17 fr vbn vss vss sg13_lv_nmos w=20u l=2u ng=2 as=5.8p ad=2.9p ps=41.16u pd=20.58u
+* sinks of about 21 uA: at the end of a full-scale window 7 uA of it runs through XR3 and XR4, and
+* the follower on the low output keeps 14 uA, so its pole with its well junction stays well above
+* the crossover
+XM15 f1 vbn vss vss sg13_lv_nmos w=40u l=2u ng=4 as=8.7p ad=5.8p ps=61.74u pd=41.16u
+XM16 f2 vbn vss vss sg13_lv_nmos w=40u l=2u ng=4 as=8.7p ad=5.8p ps=61.74u pd=41.16u
+XM17 fr vbn vss vss sg13_lv_nmos w=40u l=2u ng=4 as=8.7p ad=5.8p ps=61.74u pd=41.16u
 * 20 kohm a side keeps the follower current positive at the full output swing
 XR3 f1 avg vss rppd w=1u l=77u
 XR4 f2 avg vss rppd w=1u l=77u
