@@ -784,7 +784,8 @@ signoff/gm_cell.toml gm_cell` gives each follower's bulk as its source (f1, f2 a
 matches. No device is extracted for the well's junction to vdd (isolbox_well on the pending
 list). The kit's model of that junction (isolbox in diodes.lib) gives zero-bias coefficients of
 0.97 fF/um^2 and 0.44 fF/um, about 64 fF for a box of this size and about 52 fF at the 0.72 V it
-sees at tt. The block's bench (bench/gm_cell_gain.spice) adds that model on f1, f2 and fr.
+sees at tt. The block's bench (bench/gm_cell_gain.spice) and the cmfb bench add that model on
+f1, f2 and fr.
 
 Output trim
 ~~~~~~~~~~~
@@ -1574,6 +1575,65 @@ cmfb, pair A, normal mode (deg)           70.2          80.1          60.1
 
 With the squarer in place of the 400 ohm model of its outputs, pair A's margin in normal mode
 reads 0.5 degrees lower at ff (60.6 degrees in the CI run of ce5411b).
+
+CMFB margin at the end of a full-scale window
+---------------------------------------------
+
+The cmfb bench held pair A at zero input only, and the channel benches simulate an extraction
+without the CMFB followers' well junctions (isolbox_well), so neither showed the common-mode
+loop at the end of a full-scale window at the fast corners. The bench now has that state and
+the junctions. A 250 mV, 4 GHz burst fills pair A's window from rest, and the separation of
+the Gm outputs at its end is held in DC by 30 kohm across them and an offset between the
+squarer and the Gm inputs, scaled twice by the separation that it gives; that path passes no
+common-mode current. The kit's isolbox model stands in on f1, f2 and fr at the drawn
+6.5 by 14.1 um, as in the Gm cell's gain bench. On b321937 that state read 54.6 degrees at ff
+against the row's 55, with the outputs 377 mV apart (57.3 with them together), and 54.7 at ff,
+1.32 V, -40 C (406 mV apart).
+
+Cause: XR3 and XR4 carry the separation across 40 kohm, 7.2 uA at ff from the follower on the
+high output into the one on the low output. With sinks of 10.7 uA the low follower kept 3.5 uA,
+and its pole, on its source with the junction's 50 fF, fell toward the crossover of 45 to
+60 MHz.
+
+What was tried, on scratch copies of that state with the extracted cell (the same three sinks
+changed in the netlist):
+
+=====================================  ======  ==============  ======  ======
+Sinks XM15 to XM17                     ff      ff, 1.32 V,     tt      ss
+                                               -40 C
+=====================================  ======  ==============  ======  ======
+20/2 um, as drawn                      54.6    54.7            62.8    74.4
+30/2 um                                57.3    58.1            65.1    76.6
+20/1 um                                58.2    58.0            65.2    75.1
+40/2 um                                58.5    59.3            66.2    77.7
+=====================================  ======  ==============  ======  ======
+
+At 1 um the sink drew 1.28 times the current of the 2 um one at tt but only 1.03 times at
+ss, so it was left. Fix: the sinks at 40/2 um in four fingers,
+about 21 uA each, which leaves the low follower 14 uA at ff. The redrawn cell is the same
+108.2 by 162.5 um, its DRC has no error and LVS matches. In the scratch copy with the sinks doubled, the low follower's sink kept its Vds
+107 mV above its Vdsat at ss in the full-scale state. The three sinks add about 30 uA to the
+supply current.
+
+Results (cmfb, `signoff sim` at each corner on 3894dc4, extracted squarer, Gm cell and pairs,
+with the junctions; the least of six states):
+
+========================================  =====  =====  =====  ==============
+Figure                                    tt     ss     ff     ff, 1.32 V,
+                                                               -40 C
+========================================  =====  =====  =====  ==============
+Gm outputs apart, window's end (mV)       350.9  302.8  377.5  405.9
+offset at the Gm inputs (mV)              96.6   82.6   101.1  95.6
+pair A, full-scale state (deg)            66.5   78.1   58.8   59.7
+pair A, outputs together (deg)            70.1   80.1   59.9   62.8
+test mode, pair A (deg)                   67.4   79.4   59.4   60.8
+phase_margin_deg                          66.5   78.1   58.8   59.7
+========================================  =====  =====  =====  ==============
+
+At the other crossed corners the same bench gives 73.5 degrees at ss_cold_bcs, 66.1 at
+ff_hot_low_wcs and 73.6 at ss_hot. A scratch copy of the stream bench with the junctions read
+carry_previous_window -0.07 and -0.07 mV at tt on 3894dc4, against -0.28 and -0.27 mV with
+them on the sinks of 20/2 um (Gm cell layout, output trim).
 
 CPU time of CI
 --------------
