@@ -89,18 +89,13 @@ XM17 fr vbn vss vss sg13_lv_nmos w=20u l=2u ng=2 as=5.8p ad=2.9p ps=41.16u pd=20
 * 20 kohm a side keeps the follower current positive at the full output swing
 XR3 f1 avg vss rppd w=1u l=77u
 XR4 f2 avg vss rppd w=1u l=77u
-* about 200 fF across each, so that avg follows the followers' sources without the pole of XR3 and
-* XR4 on XM18's gate. That buys the 3 degrees at ff that the follower on the low output costs at
-* the end of a full-scale window, where 7 of its sink's 11 uA flow to it through XR3 and XR4.
-XCf1 avg f1 cap_cmim w=11.5u l=11.5u
-XCf2 avg f2 cap_cmim w=11.5u l=11.5u
 * error amplifier, small gates to keep the averaging pole near 400 MHz
 XM18 e1 avg et et sg13_lv_pmos w=10u l=0.3u as=2.9p ad=2.9p ps=20.58u pd=20.58u
 XM19 x fr et et sg13_lv_pmos w=10u l=0.3u as=2.9p ad=2.9p ps=20.58u pd=20.58u
 XM20 et vbp vdd vdd sg13_lv_pmos w=450u l=1.67u ng=45 as=66.7p ad=66.7p ps=473.34u pd=473.34u
 XM21 e1 e1 vss vss sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XM22 x e1 vss vss sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-* XM23 against XM5 sets the loop gain: crossover 45 to 60 MHz
+* XM23 against XM5 sets the loop gain: crossover 45 to 60 MHz, 60 degrees or more in pair A at ff
 XM23 x x vss vss sg13_lv_nmos w=2.5u l=0.13u as=0.725p ad=0.725p ps=5.58u pd=5.58u
 XM24 x vbp vdd vdd sg13_lv_pmos w=34u l=1.67u ng=4 as=7.395p ad=4.93p ps=52.74u pd=35.16u
 

@@ -1586,37 +1586,67 @@ the junctions. A 250 mV, 4 GHz burst fills pair A's window from rest, and the se
 the Gm outputs at its end is held in DC by 30 kohm across them and an offset between the
 squarer and the Gm inputs, scaled twice by the separation that it gives; that path passes no
 common-mode current. The kit's isolbox model stands in on f1, f2 and fr at the drawn
-6.5 by 14.1 um, as in the Gm cell's gain bench. On b321937 that state read 54.6 degrees at ff
-against the row's 55, with the outputs 377 mV apart (57.3 with them together), and 54.7 at ff,
-1.32 V, -40 C (406 mV apart).
+6.5 by 14.1 um, as in the Gm cell's gain bench.
 
 Cause: XR3 and XR4 carry the separation across 40 kohm, 7.2 uA at ff from the follower on the
-high output into the one on the low output. With sinks of 10.7 uA the low follower kept 3.5 uA,
-and its pole, on its source with the junction's 50 fF, fell toward the crossover of 45 to
-60 MHz.
+high output into the one on the low output. With sinks of 10.7 uA the low follower keeps
+3.5 uA, and its pole, on its source with the junction's 50 fF, falls toward the crossover of
+40 to 56 MHz. The margin falls by about 3 degrees from zero separation to full scale at ff.
 
-What was tried, on scratch copies of that state with the extracted cell (the same three sinks
-changed in the netlist):
+What was tried first, on scratch copies of the full-scale state with the extracted cell
+(devices added to or changed in the extracted netlist; phase margin in degrees):
 
 =====================================  ======  ==============  ======  ======
-Sinks XM15 to XM17                     ff      ff, 1.32 V,     tt      ss
+Change                                 ff      ff, 1.32 V,     tt      ss
                                                -40 C
 =====================================  ======  ==============  ======  ======
-20/2 um, as drawn                      54.6    54.7            62.8    74.4
-30/2 um                                57.3    58.1            65.1    76.6
-20/1 um                                58.2    58.0            65.2    75.1
-40/2 um                                58.5    59.3            66.2    77.7
+none                                   54.6    54.7            62.8    74.4
+sinks XM15 to XM17 30/2 um             57.3    58.1            65.1    76.6
+sinks 20/1 um                          58.2    58.0            65.2    75.1
+sinks 40/2 um                          58.5    59.3            66.2    77.7
+100 fF across XR3 and across XR4       56.4    57.5
+200 fF across XR3 and across XR4       58.0    59.7            65.9    78.6
+300 fF across XR3 and across XR4       59.0    60.9            66.9    79.6
+50 fF from each output to its          55.1    55.9
+follower's source
+100 fF from each output to its         56.0    57.4
+follower's source
+XM23 3.125 um and XM24 48.6 um         61.6    61.9            68.9    80.1
 =====================================  ======  ==============  ======  ======
 
-At 1 um the sink drew 1.28 times the current of the 2 um one at tt but only 1.03 times at
-ss, so it was left. Fix: the sinks at 40/2 um in four fingers,
-about 21 uA each, which leaves the low follower 14 uA at ff. The redrawn cell is the same
-108.2 by 162.5 um, its DRC has no error and LVS matches. In the scratch copy with the sinks doubled, the low follower's sink kept its Vds
-107 mV above its Vdsat at ss in the full-scale state. The three sinks add about 30 uA to the
-supply current.
+The sinks at 1 um drew 1.28 times the current of the 2 um ones at tt but only 1.03 times at
+ss. Three changes were then drawn or run through the channel's benches, and each moved a
+listed miss, or a row that holds, by more than a tenth, so none was kept:
 
-Results (cmfb, `signoff sim` at each corner on 3894dc4, extracted squarer, Gm cell and pairs,
-with the junctions; the least of six states):
+1. Sinks XM15 to XM17 at 40/2 um, drawn (3894dc4): 66.5, 78.1 and 58.8 degrees at tt, ss and
+   ff, 59.7 at ff, 1.32 V, -40 C. The CI run of 78615f4 read margin_pcascode -13.5 mV at tt
+   (-6.5 on 5ca2a3a) and -23.7 mV at ss (-19.6). With the doubled sinks the outputs' common
+   mode in the full-scale state sat 7.0, 4.6 and 9.1 mV higher at tt, ss and ff, which puts
+   the high output nearer the PMOS cascodes' ceiling. Other misses moved the other way
+   (reading_after_reset 1.42 against 1.73 mV at ff, margin_input -3.2 against -5.6 mV at ff).
+2. A MIM of 11.5 by 11.5 um (about 200 fF) across each of XR3 and XR4, drawn over the right
+   end of the cascode row (3cd1d63): 65.5, 78.4 and 57.2 degrees, 58.9 at ff, 1.32 V, -40 C,
+   with every DC point as before. The spec runs of a CI run on 3cd1d63 (stopped before its
+   planted faults) read carry_previous_window -1.76, -1.26 and -2.15 mV at tt, ss and ff
+   against 0.3 mV (0.09, 0.13 and -0.01 before) and margin_input -6.46 mV at ff. The
+   capacitors form a 4 ns time constant with XR3 and XR4; how it reaches the next window was
+   not traced. With them, ngspice's operating point for the Gm cell's gain bench at ss also
+   landed on a false point (the reference follower's source at -0.48 V) unless every node
+   had a 1 Tohm shunt.
+3. The loop gain 1.25 times lower: XM23 3.125 um, and XM24 48.6 um so that the error amplifier
+   sits balanced at tt (the outputs' common mode within 0.2 mV of before at tt, 1.3 mV higher at
+   ss and 1.6 mV lower at ff). Drawn (DRC and LVS pass), cmfb read 69.1, 80.3 and
+   61.8 degrees, 62.1 at ff, 1.32 V, -40 C, with the crossover at 32 to 45 MHz. The stream,
+   reset and dynamic-range benches, run with `signoff sim` on the extracted netlist of 6b4c65e
+   with those two devices changed, read margin_pcascode -8.0 mV at tt and -22.0 mV at ss
+   through the burst past full scale; the other listed misses moved by less than a tenth and
+   carry_previous_window stayed within 0.14 mV.
+
+The Gm cell is as on 6b4c65e, and the row stays on the pending list (cmfb_phase_margin) with
+the figures below, after these three attempts.
+
+Results (cmfb, `signoff sim` at each corner, extracted squarer, Gm cell and pairs, with the
+junctions; the least of six states):
 
 ========================================  =====  =====  =====  ==============
 Figure                                    tt     ss     ff     ff, 1.32 V,
@@ -1624,16 +1654,11 @@ Figure                                    tt     ss     ff     ff, 1.32 V,
 ========================================  =====  =====  =====  ==============
 Gm outputs apart, window's end (mV)       350.9  302.8  377.5  405.9
 offset at the Gm inputs (mV)              96.6   82.6   101.1  95.6
-pair A, full-scale state (deg)            66.5   78.1   58.8   59.7
-pair A, outputs together (deg)            70.1   80.1   59.9   62.8
-test mode, pair A (deg)                   67.4   79.4   59.4   60.8
-phase_margin_deg                          66.5   78.1   58.8   59.7
+pair A, full-scale state (deg)            62.8   74.4   54.6   54.7
+pair A, outputs together (deg)            67.8   77.6   57.3   60.6
+test mode, pair A (deg)                   63.9   75.9   55.5   56.5
+phase_margin_deg                          62.8   74.4   54.6   54.7
 ========================================  =====  =====  =====  ==============
-
-At the other crossed corners the same bench gives 73.5 degrees at ss_cold_bcs, 66.1 at
-ff_hot_low_wcs and 73.6 at ss_hot. A scratch copy of the stream bench with the junctions read
-carry_previous_window -0.07 and -0.07 mV at tt on 3894dc4, against -0.28 and -0.27 mV with
-them on the sinks of 20/2 um (Gm cell layout, output trim).
 
 CPU time of CI
 --------------

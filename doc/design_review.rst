@@ -9,7 +9,7 @@ the design was changed for each case, and no requirement or limit was eased.
 
 The figures in the last column come from the CI run of commit ce5411b, on the extracted
 core (squarer, Gm cell and capacitor pairs drawn), at the corner given, except where a row
-names the CI run of 5ca2a3a, which the README's table of results names.
+names another run.
 
 .. list-table::
    :header-rows: 1
@@ -214,3 +214,8 @@ names the CI run of 5ca2a3a, which the README's table of results names.
      - serious
      - Follower taps from a copy of Y's network.
      - test_gain, 0.95 at tt; cmfb test-mode states, 59.2 degrees at ff (CI run of 5ca2a3a).
+   * - DR25
+     - At a full-scale window's end, with the followers' well junctions, the CMFB margin is 54.6 degrees at ff.
+     - minor
+     - Three attempts each moved listed misses by over a tenth; pending.
+     - cmfb full-scale state, 54.6 degrees at ff (signoff sim, extracted core).

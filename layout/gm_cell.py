@@ -408,23 +408,6 @@ for x0, bottom, top_net, d in ((x_in1 + 1.0, "d1", "inn", -1), (x_in2 - 8.3, "d2
     via(xt, yt, "Metal4", "TopMetal1", n=2)
     stubs.append((top_net, xt, yt))
 
-# SENSE BYPASS CAPACITORS
-# over the right end of the cascode row, where only the resistor pair lies and no column runs:
-# the bottom plate on f1 or f2, the top plate on avg by a TopMetal1 tab off the upper edge
-BYPASS = 11.5
-bypass = pcell("cmim", w="%gu" % BYPASS, l="%gu" % BYPASS)
-x_bypass = max(it.at + it.x2 for it in rows[N_ROW][1] if it.at + it.x1 > 50.0) + 1.5
-y0 = y_edge[N_ROW] - 8.0                                  # the MIMs' lower edge
-for x0, bottom in ((x_bypass, "f1"), (x_bypass + BYPASS + 1.5, "f2")):
-    top.insert(pya.DCellInstArray(bypass.cell_index(), pya.DTrans(pya.DVector(x0, y0))))
-    xb, yb = x0 + 1.5, y0 + BYPASS / 2 + 2.6
-    via(xb, yb, "Metal4", "Metal5", n=2)
-    stubs.append((bottom, xb, yb))
-    xt, yt = x0 + BYPASS - 2.0, y0 + BYPASS + 2.4
-    box("TopMetal1", xt - 1.15, yt, xt + 1.15, y0 + BYPASS - 1.0)
-    via(xt, yt, "Metal4", "TopMetal1", n=2)
-    stubs.append(("avg", xt, yt))
-
 # COLUMNS
 # Metal4, one a net that has more than one track; the vdd and vss columns at the left edge
 columns = []        # (x, y1, y2, net)

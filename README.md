@@ -12,9 +12,11 @@ CLK, RSTN, WSTART, WLEN, SLEN, MODE --> sequencer --> switch drivers --> W, H, R
 IBIAS (20 uA) --> bias: mirrors and replicas for VR, VCMO and the cascode gates
 ```
 
+In normal mode TP and TN are left open; tied to a rail, they pull X through the test divider and stop the squarer.
+
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit 5ca2a3a on 2026-12-21 (4035 s on 8 cores, past the 45 minutes that CI may take; see the CPU table in doc/design_notes.rst), whose `signoff run` ended in SIGNOFF OPEN for the channel and in SIGNOFF PASS for the capacitor pair, the Gm cell and the squarer. The squarer, the Gm cell and the capacitor pairs are drawn, and every channel bench simulates their extracted netlists. The buffers, the bias and the drivers are schematics. So each channel figure is from the extracted core. No figure comes from the model yet. Items that are not met are listed, with their reasons, in signoff/pending.
+The figures below come from the run of `.ci/run` on a clean clone of commit 5ca2a3a on 2026-12-21 (4035 s on 8 cores, past the 45 minutes that CI may take; see the CPU table in doc/design_notes.rst), whose `signoff run` ended in SIGNOFF OPEN for the channel and in SIGNOFF PASS for the capacitor pair, the Gm cell and the squarer. The squarer, the Gm cell and the capacitor pairs are drawn, and every channel bench simulates their extracted netlists. The buffers, the bias and the drivers are schematics. So each channel figure is from the extracted core. The cmfb_phase_margin row comes instead from `signoff sim` of the cmfb bench at each corner on the same circuit, after the bench took a state at the end of a full-scale window and the CMFB followers' well junctions (doc/design_notes.rst, CMFB margin at the end of a full-scale window). No figure comes from the model yet. Items that are not met are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -26,13 +28,15 @@ The figures below come from the run of `.ci/run` on a clean clone of commit 5ca2
 | hold_droop (mV) | 3 | | | 0.31 | extracted core |
 | test_mode_inl (mV) | 6 | 2.24 | 4.68 | 1.85 | extracted core |
 | offset_a, offset_b (mV, 3 sigma) | 75 | 51.4, 52.5 | 45.6, 46.6 | | extracted core, 30 samples |
-| cmfb_phase_margin (deg) | 55 | 67.1 | 78.9 | 59.2 | extracted core |
+| cmfb_phase_margin (deg) | 55 | 62.8 | 74.4 | 54.6, not met | extracted core, well junctions from the kit's model |
 | power (mW) | 9 | 3.19 | | | extracted core, sequencer gates on transistors |
 | held_noise, stretch (mV) | 1 | 0.60 | 0.52 | 0.69 | extracted core, estimate from .noise |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | | RTL in Icarus |
 | model_agreement, flow rows | | not built | | | |
 
-The offset figures are the larger of |mean - 3 sigma| and |mean + 3 sigma| over the 30 samples of each corner, from the run logs. The phase margin is the least of five switch states, two of them in test mode with 177 mV on the test pins, and the test-mode state with pair A in its window sets it at every corner. The extraction leaves out the well junctions of the Gm cell's CMFB followers (pending row isolbox_well); with a hand estimate of them the Gm cell's design note reads 57.8 degrees at ff.
+The square_law, square_law_12mv and band_flatness figures come from gear integration at 16 to 20 ps, about 12 steps a carrier cycle, which damps the carrier: they understate the square-law error and overstate the band difference.
+
+The offset figures are the larger of |mean - 3 sigma| and |mean + 3 sigma| over the 30 samples of each corner, from the run logs. The phase margin is the least of six switch states: the dump pair, the equaliser, pair A at zero input, two test-mode states with 177 mV on the test pins, and pair A at the end of a full-scale window, its Gm outputs held as far apart in DC as a 250 mV burst leaves them. That last state sets it at every corner. The extraction leaves out the well junctions of the Gm cell's CMFB followers (pending row isolbox_well), so the cmfb bench adds them from the kit's model.
 
 The project holds rows of its own, each listed in signoff/channel.toml. Those on the stream bench hold a memory or start-up effect to 0.3 mV, a tenth of a 25 mV reading:
 
@@ -81,6 +85,8 @@ The main job runs the 33 Mb/s stream bench at tt (extracted core) and plots both
 ```
 make stream
 ```
+
+Readings are valid only once the bias has settled after power-up; the first symbols after a fast supply ramp read near zero at full scale.
 
 The tests (the measurement code and the sequencer benches) are run with:
 
