@@ -1663,32 +1663,32 @@ phase_margin_deg                          62.8   74.4   54.6   54.7
 CPU time of CI
 --------------
 
-Measured in one run of `.ci/run` on a clean clone of commit 5ca2a3a on 8 cores (4035 s in
+Measured in one run of `.ci/run` on a clean clone of commit 15dda6b on 8 cores (3917 s in
 all), from each run's deck and log times, one ngspice thread a run, with the squarer, the Gm
 cell and the pairs extracted.
 
 =====================================  ====  ===========  ===========
 Run                                    Runs  Longest min  Total min
 =====================================  ====  ===========  ===========
-offset (30 samples at tt and ss)       60    2.7          92.4
-test_inl                               3     26.3         77.4
-dynamic_range                          3     23.5         65.3
-stream                                 3     16.9         47.0
-reset                                  3     12.9         37.7
-band                                   3     9.6          25.9
-power (channel, then gates)            1     6.3          6.3
-droop, cmfb, noise, sequencer          8     4.0          9.4
-planted faults (channel)               2                  15.0 (wall)
-total of the channel's spec runs                          361.4
+offset (30 samples at tt and ss)       60    2.0          81.3
+test_inl                               3     22.7         66.2
+dynamic_range                          3     20.5         56.1
+stream                                 3     17.1         46.1
+reset                                  3     12.3         36.3
+band                                   3     8.0          21.7
+power (channel, then gates)            1     7.4          7.4
+droop, cmfb, noise, sequencer          8     4.0          13.7
+planted faults (channel)               2                  16.2 (wall)
+total of the channel's spec runs                          328.8
 =====================================  ====  ===========  ===========
 
-The run took 4035 s against the 30 minutes that the plan aims at and the 45 that it allows.
-The channel's spec runs took 3015 s of it and its planted faults another 900 s, which run
+The run took 3917 s against the 30 minutes that the plan aims at and the 45 that it allows.
+The channel's spec runs took 2826 s of it and its planted faults another 974 s, which run
 after them: the fault on the load resistors rebuilds the GDS and reruns the stream bench at
-tt on the extracted core. The run of e1756dd, whose benches differ only in how test_inl
-takes its RF reading, took 3633 s in all (2793 s and 731 s), so about 400 s of this run is the machine's
-own spread. test_inl grew by about 2.6 minutes a corner against the run of ce5411b, for its
-RF reference at the end. The extracted Gm cell has 319 devices against the
+tt on the extracted core. The run of 5ca2a3a, whose benches differ from this one's only in
+cmfb, took 4035 s, and that of e1756dd 3633 s with the same figures, so a few hundred seconds
+of any one run are the machine's own spread. The cmfb bench's full-scale state adds a 30 ns transient of the burst,
+about 1.4 minutes a corner. The extracted Gm cell has 319 devices against the
 schematic's 70 (one per finger), which made every channel bench about 1.7 times slower than
 on the schematic core (stream at tt 10.4 against 6.1 minutes in the Gm cell's own runs).
 Cutting it back is open (pending row ci_time): a fault aimed at a shorter bench, fewer levels

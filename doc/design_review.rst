@@ -218,4 +218,4 @@ names another run.
      - At a full-scale window's end, with the followers' well junctions, the CMFB margin is 54.6 degrees at ff.
      - minor
      - Three attempts each moved listed misses by over a tenth; pending.
-     - cmfb full-scale state, 54.6 degrees at ff (signoff sim, extracted core).
+     - cmfb full-scale state, 54.6 degrees at ff (CI run of 15dda6b).
