@@ -234,16 +234,13 @@ set offset = "-0.02"
 alter vofp dc = $offset
 alter vofn dc = $offset
 op
-let offset = $offset*$target/(v(gp)-v(gn))
-set offset = "$&offset"
-alter vofp dc = $offset
-alter vofn dc = $offset
-op
-let offset = $offset*$target/(v(gp)-v(gn))
-set offset = "$&offset"
-alter vofp dc = $offset
-alter vofn dc = $offset
-op
+repeat 2
+  let offset = $offset*$target/(v(gp)-v(gn))
+  set offset = "$&offset"
+  alter vofp dc = $offset
+  alter vofn dc = $offset
+  op
+end
 let state_apart_mv = (v(gp)-v(gn))*1000
 let input_offset_mv = -2000*$offset
 echo "full_state_apart_mv = $&state_apart_mv"
