@@ -1700,8 +1700,9 @@ Crossed corners
 
 The locked corners pair slow devices with the cold end and fast devices with the hot end. We
 ran each block's shortest bench once, outside CI, at the crossings that the specification's
-ranges allow, with tests/cases/crossed/corners.toml (`signoff sim
-tests/cases/crossed/corners.toml BENCH --corner NAME`): ss at -40 C and 1.08 V with fast
+ranges allow, with the configurations in tests/cases/crossed (`signoff sim
+tests/cases/crossed/channel.toml BENCH --corner NAME`; the first three rounds used the same
+four corners in tests/cases/crossed/corners.toml): ss at -40 C and 1.08 V with fast
 passives (ss_cold_bcs), ff at 85 C and 1.08 V with slow passives (ff_hot_low_wcs), ff at
 -40 C and 1.32 V with fast passives (ff_cold_high) and ss at 85 C and 1.08 V with slow
 passives (ss_hot). The noise and cmfb benches cover the squarer, the Gm cell, the bias and
@@ -1765,6 +1766,69 @@ ran out of its 30 minutes on a machine loaded by about twenty runs and gave no f
 zero_before_other_full misses by 0.01 mV at ss_hot. Both stay under crossed_corners. The
 phase margins do not include the CMFB followers' well junctions, which the extraction leaves
 out (isolbox_well).
+
+A fourth round ran on commit 1931961, with the squarer, the Gm cell and the pairs extracted in
+every channel bench and the cmfb bench's full-scale state and isolbox junctions. Besides the
+four channel benches it ran the drawn blocks' own benches (law, gain and hold, through
+tests/cases/crossed/squarer.toml, gm_cell.toml and cap_pair.toml, which add
+tests/cases/crossed/crossings.toml to each block's configuration). The droop and stream
+benches printed headroom margins below zero at the two hot corners with 1.08 V, so
+dynamic_range ran there as well. Each run had one ngspice thread, at most ten at a time on 8
+cores, and every run finished within its bench's minutes:
+
+==================================  ===========  ==============  ============  ======
+Figure (limit)                      ss_cold_bcs  ff_hot_low_wcs  ff_cold_high  ss_hot
+==================================  ===========  ==============  ============  ======
+held_noise_mv, estimate (1)         0.58         0.59            0.64          0.57
+phase_margin_deg (55 or more)       67.2         63.6            54.7          70.5
+droop_mv (3)                        0.85         0.78            0.07          1.82
+full_scale_mv (210 to 390)          275.4        223.2           337.6         226.3
+memory_same_output_mv (0.3)         -0.25        0.04            -0.00         -0.12
+zero_after_full_mv (0.3)            -0.23        0.05            -0.01         -0.11
+carry_previous_window_mv (0.3)      0.17         0.04            0.08          0.11
+zero_before_other_full_mv (0.3)     0.81         0.27            -0.08         0.31
+first_reading_mv (0.3)              0.05         0.15            0.05          0.19
+square_law_error_pct (10)           not run      1.45            not run       2.94
+margin_input_mv (0 or more)         14.5         -41.8           27.1          -8.4
+margin_ncascode_mv (0 or more)      188.6        -138.7          233.3         -96.9
+margin_pcascode_mv (0 or more)      -5.3         59.1            26.0          20.1
+margin_load_mv (0 or more)          1.4          -0.3            26.8          -10.2
+margin_sink_mv (0 or more)          0.5          -38.8           145.3         -71.5
+squarer_square_law_pct (9.6)        0.39         2.02            0.87          2.15
+transconductance_us (180 to 220)    242.6        182.7           246.2         186.7
+hold_leakage_mv (0.5)               0.017        0.010           0.006         0.004
+==================================  ===========  ==============  ============  ======
+
+Each margin is the least of the run: from dynamic_range (its sweep and the 295 mV burst past
+full scale) at ff_hot_low_wcs and ss_hot, and from the stream (full-scale bursts only) at
+ss_cold_bcs and ff_cold_high. The phase margin is the least of the cmfb bench's six states;
+at ff_cold_high it is pair A at the end of a full-scale window. The gain bench read 210.0,
+211.6 and 215.8 uS at tt, ss and ff on the same commit.
+
+What failed there, each listed under crossed_corners and none mended:
+
+- cmfb_phase_margin reads 54.7 deg at ff_cold_high, as at ff (54.6 deg, row
+  cmfb_phase_margin, with its three attempts).
+- zero_before_other_full reads 0.81 mV at ss_cold_bcs and 0.31 mV at ss_hot, as at ss: the
+  window closes after the head of the next symbol has arrived, with the flop delay of the
+  kit's slow Liberty.
+- At 85 C and 1.08 V the Gm input pair, its NMOS cascodes, its PMOS loads and the buffer sinks
+  leave saturation: margin_ncascode -138.7 mV at ff_hot_low_wcs and -96.9 mV at ss_hot, and
+  margin_load reads -0.30 mV at ff_hot_low_wcs in droop, stream and dynamic_range alike. The
+  locked corners never pair the least supply with the hot end, where the devices' Vdsat is
+  largest; this is the reading of the figures above, and was not traced further. The readings still hold
+  their rows at both corners: square law 1.45 and 2.94%, full scale 223 and 226 mV, and every
+  stream row but zero_before_other_full at ss_hot. At ss_cold_bcs margin_pcascode reads
+  -5.3 mV at full scale, as at ss (row margin_pcascode).
+- The Gm cell's transconductance reads 242.6 and 246.2 uS at the two cold corners with fast
+  passives, against 220. The degeneration is rppd, so Gm follows the resistor corner, and
+  the cold end raises it further; the locked corners pair the cold end with slow passives,
+  where the two cancel. In the channel the squarer's gain follows the load resistors the
+  other way, and full scale stays within its row at every crossing (275.4 and 337.6 mV
+  there).
+
+Held noise, hold droop, hold leakage, the squarer's square law, full scale, memory and the
+first reading met their rows at all four crossings.
 
 Squarer layout
 --------------

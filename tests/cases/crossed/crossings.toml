@@ -1,6 +1,5 @@
-# Crossed corners, run once by hand with signoff sim, outside CI
-include = "signoff/channel.toml"
-
+# The four crossed corners, run once by hand with signoff sim, outside CI; included by
+# the configurations beside this file
 [[corner]]
 name = "ss_cold_bcs"
 process = "ss"

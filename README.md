@@ -111,6 +111,6 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, KLayout (its b
 | rtl/ | the sequencer and its cosimulation wrapper |
 | bench/ | ngspice decks and command benches |
 | measure/ | the code that computes every figure from ngspice's waveforms |
-| tests/ | unit tests, sequencer testbenches, planted faults, and in tests/cases/crossed the configuration of the crossed corners, run by hand |
+| tests/ | unit tests, sequencer testbenches, planted faults, and in tests/cases/crossed the configurations of the crossed corners (the channel and each drawn block), run by hand |
 | signoff/ | the sign-off configurations (channel.toml for the channel, and squarer.toml, gm_cell.toml and cap_pair.toml for the drawn blocks), the locked limits and the pending list |
 | doc/ | design review, design notes, plots |
