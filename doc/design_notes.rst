@@ -1809,26 +1809,28 @@ What failed there, each listed under crossed_corners and none mended:
 
 - cmfb_phase_margin reads 54.7 deg at ff_cold_high, as at ff (54.6 deg, row
   cmfb_phase_margin, with its three attempts).
-- zero_before_other_full reads 0.81 mV at ss_cold_bcs and 0.31 mV at ss_hot, as at ss: the
-  window closes after the head of the next symbol has arrived, with the flop delay of the
-  kit's slow Liberty.
+- zero_before_other_full reads 0.81 mV at ss_cold_bcs and 0.31 mV at ss_hot, as at ss (row
+  zero_before_other_full, whose cause at ss is in the section on the head of the next
+  symbol); at the crossings the cause was not traced.
 - At 85 C and 1.08 V the Gm input pair, its NMOS cascodes, its PMOS loads and the buffer sinks
   leave saturation: margin_ncascode -138.7 mV at ff_hot_low_wcs and -96.9 mV at ss_hot, and
   margin_load reads -0.30 mV at ff_hot_low_wcs in droop, stream and dynamic_range alike. The
   locked corners never pair the least supply with the hot end, where the devices' Vdsat is
-  largest; this is the reading of the figures above, and was not traced further. The readings still hold
-  their rows at both corners: square law 1.45 and 2.94%, full scale 223 and 226 mV, and every
+  largest; this is a reading of the figures above, not traced further. The readings still
+  hold their rows at both corners: square law 1.45 and 2.94%, full scale 223 and 226 mV, and every
   stream row but zero_before_other_full at ss_hot. At ss_cold_bcs margin_pcascode reads
   -5.3 mV at full scale, as at ss (row margin_pcascode).
 - The Gm cell's transconductance reads 242.6 and 246.2 uS at the two cold corners with fast
   passives, against 220. The degeneration is rppd, so Gm follows the resistor corner, and
   the cold end raises it further; the locked corners pair the cold end with slow passives,
-  where the two cancel. In the channel the squarer's gain follows the load resistors the
-  other way, and full scale stays within its row at every crossing (275.4 and 337.6 mV
-  there).
+  where the two cancel. The squarer's own output moves the other way: its law bench read
+  54.4 and 61.9 mV for the full-scale burst at the two corners with fast passives, against
+  66.8 and 67.2 mV at those with slow ones, and the channel's full scale stays within its
+  row at every crossing (275.4 and 337.6 mV at the cold ones).
 
-Held noise, hold droop, hold leakage, the squarer's square law, full scale, memory and the
-first reading met their rows at all four crossings.
+Held noise, hold droop, hold leakage, the squarer's square law, full scale, memory,
+zero_after_full, carry_previous_window and the first reading met their rows at all four
+crossings.
 
 Squarer layout
 --------------
