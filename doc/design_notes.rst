@@ -1663,30 +1663,32 @@ phase_margin_deg                          62.8   74.4   54.6   54.7
 CPU time of CI
 --------------
 
-Measured in one run of `.ci/run` on a clean clone of commit 15dda6b on 8 cores (3917 s in
+Measured in one run of `.ci/run` on a clean clone of commit d6d847f on 8 cores (4424 s in
 all), from each run's deck and log times, one ngspice thread a run, with the squarer, the Gm
 cell and the pairs extracted.
 
 =====================================  ====  ===========  ===========
 Run                                    Runs  Longest min  Total min
 =====================================  ====  ===========  ===========
-offset (30 samples at tt and ss)       60    2.0          81.3
-test_inl                               3     22.7         66.2
-dynamic_range                          3     20.5         56.1
-stream                                 3     17.1         46.1
-reset                                  3     12.3         36.3
-band                                   3     8.0          21.7
-power (channel, then gates)            1     7.4          7.4
-droop, cmfb, noise, sequencer          8     4.0          13.7
-planted faults (channel)               2                  16.2 (wall)
-total of the channel's spec runs                          328.8
+offset (30 samples at tt and ss)       60    2.3          97.2
+test_inl                               3     28.0         81.8
+dynamic_range                          3     26.6         71.5
+stream                                 3     20.4         55.1
+reset                                  3     15.6         44.9
+band                                   3     9.8          27.5
+power (channel, then gates)            1     8.5          8.5
+droop, cmfb, noise, sequencer          8     5.1          17.7
+planted faults (channel)               2                  14.6 (wall)
+total of the channel's spec runs                          404.2
 =====================================  ====  ===========  ===========
 
-The run took 3917 s against the 30 minutes that the plan aims at and the 45 that it allows.
-The channel's spec runs took 2826 s of it and its planted faults another 974 s, which run
+The run took 4424 s against the 30 minutes that the plan aims at and the 45 that it allows.
+The channel's spec runs took 3434 s of it and its planted faults another 875 s, which run
 after them: the fault on the load resistors rebuilds the GDS and reruns the stream bench at
-tt on the extracted core. The run of 5ca2a3a, whose benches differ from this one's only in
-cmfb, took 4035 s, and that of e1756dd 3633 s with the same figures, so a few hundred seconds
+tt on the extracted core. Its benches and figures are those of the run of 15dda6b but for
+cmfb, whose two steps of the input offset became one loop with the same figures, and that
+run took 3917 s (2826 s of spec runs, 328.8 minutes of runs in all); the run of 5ca2a3a took
+4035 s and that of e1756dd 3633 s with the same figures, so several hundred seconds
 of any one run are the machine's own spread. The cmfb bench's full-scale state adds a 30 ns transient of the burst,
 about 1.4 minutes a corner. The extracted Gm cell has 319 devices against the
 schematic's 70 (one per finger), which made every channel bench about 1.7 times slower than

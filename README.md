@@ -16,7 +16,7 @@ In normal mode TP and TN are left open; tied to a rail, they pull X through the 
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit 15dda6b on 2026-12-21 (3917 s on 8 cores, past the 45 minutes that CI may take; see the CPU table in doc/design_notes.rst), whose `signoff run` ended in SIGNOFF OPEN for the channel and in SIGNOFF PASS for the capacitor pair, the Gm cell and the squarer. The squarer, the Gm cell and the capacitor pairs are drawn, and every channel bench simulates their extracted netlists. The buffers, the bias and the drivers are schematics. So each channel figure is from the extracted core. No figure comes from the model yet. Items that are not met are listed, with their reasons, in signoff/pending.
+The figures below come from the run of `.ci/run` on a clean clone of commit d6d847f on 2026-12-22 (4424 s on 8 cores, past the 45 minutes that CI may take; see the CPU table in doc/design_notes.rst), whose `signoff run` ended in SIGNOFF OPEN for the channel and in SIGNOFF PASS for the capacitor pair, the Gm cell and the squarer. The squarer, the Gm cell and the capacitor pairs are drawn, and every channel bench simulates their extracted netlists. The buffers, the bias and the drivers are schematics. So each channel figure is from the extracted core. No figure comes from the model yet. Items that are not met are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
