@@ -1703,8 +1703,9 @@ Crossed corners
 The locked corners pair slow devices with the cold end and fast devices with the hot end. We
 ran each block's shortest bench once, outside CI, at the crossings that the specification's
 ranges allow, with the configurations in tests/cases/crossed (`signoff sim
-tests/cases/crossed/channel.toml BENCH --corner NAME`; the first three rounds used the same
-four corners in tests/cases/crossed/corners.toml): ss at -40 C and 1.08 V with fast
+tests/cases/crossed/channel.toml BENCH --corner NAME`; the first three rounds and the channel
+benches of the fourth ran the same four corners from tests/cases/crossed/corners.toml, which
+included the channel's configuration): ss at -40 C and 1.08 V with fast
 passives (ss_cold_bcs), ff at 85 C and 1.08 V with slow passives (ff_hot_low_wcs), ff at
 -40 C and 1.32 V with fast passives (ff_cold_high) and ss at 85 C and 1.08 V with slow
 passives (ss_hot). The noise and cmfb benches cover the squarer, the Gm cell, the bias and
